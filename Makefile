@@ -1,0 +1,54 @@
+# BOLMON build and verification
+
+CELLS := bolmon_ota bolmon_fbnet bolmon_bias bolmon_biasdist
+BENCHES := transfer loop ota step noise startup
+CONFIGS := $(wildcard signoff/*.toml)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists fbnet benches test pytest signoff pending clean
+
+all: netlists benches
+
+netlists: $(NETLISTS)
+
+# xschem needs a user folder, and runs started together need their undo kept in memory
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# the feedback array is typed out by its script
+fbnet: build/gen/bolmon_fbnet.sch
+	cp $< xschem/bolmon_fbnet.sch
+
+build/gen/bolmon_fbnet.sch: xschem/bolmon_fbnet.py
+	@mkdir -p $(@D)
+	python3 $< > $@
+
+# main benches at the typical corner
+benches: netlists
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench (schematic, tt)"; \
+	  signoff sim signoff/bolmon.toml $$bench --corner tt > build/sim_$$bench.log 2>&1 || { tail -20 build/sim_$$bench.log; exit 1; }; \
+	  grep -E '^\S+ = ' build/sim_$$bench.log || true; \
+	done
+
+test: pytest signoff pending
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists build/gen/bolmon_fbnet.sch
+	@set -e; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* loop: transimpedance loop gain, broken by series injection between SENSE and INN
+
+.include ../spice/bolmon_core.spice
+
+.param range_sel=0
+.param ifs={5u + 15u*range_sel}
+
+xcore vdd 0 ref in sense inn out rng vbp vbpc vbn vbnc bolmon_core
+xbias vdd 0 iref bolmon_bias
+xdist vdd 0 iref vbp vbpc vbn vbnc bolmon_biasdist
+vsup vdd 0 {vdd}
+
+* series injection, closed at DC
+vinj inn sense dc 0 ac 1
+
+vref refsrc 0 0.4
+rref refsrc ref 1k
+vrng rngsrc 0 {range_sel*vdd}
+rrng rngsrc rng 1k
+
+* photodiode at mid-scale
+ipd in 0 {ifs/2}
+cpd in 0 5p
+rpd in 0 50meg
+
+xcs out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+.control
+op
+let iref_ua = 1e6*abs(@m.xbias.xm5.msky130_fd_pr__pfet_01v8[id])
+echo "iref_ua = $&iref_ua"
+if iref_ua < 2.5 or iref_ua > 10
+  echo "Error: the bias is not running"
+end
+
+ac dec 40 0.1 1g
+let gain = -v(out)/v(inn)
+let tloop = -v(sense)/v(inn)
+let tloop_db = db(tloop)
+let tloop_deg = 180/pi*cph(tloop)
+meas ac dc_gain_db find vdb(gain) at=0.1
+meas ac f_cross when tloop_db=0 fall=last
+meas ac phase_cross find tloop_deg at=f_cross
+let pm_deg = 180 + phase_cross
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,163 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bolmon_ota: three-stage RNMC OTA, one feed-forward stage, double pole-zero cancellation, current-reuse output} -400 -1400 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -1300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -1270 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -1240 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -400 -1210 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -400 -1180 0 0 {name=p5 lab=OUT}
+C {devices/ipin.sym} -400 -1150 0 0 {name=p6 lab=VBP}
+C {devices/ipin.sym} -400 -1120 0 0 {name=p7 lab=VBPC}
+C {devices/ipin.sym} -400 -1090 0 0 {name=p8 lab=VBN}
+C {devices/ipin.sym} -400 -1060 0 0 {name=p9 lab=VBNC}
+T {VBN is not used inside: every NMOS here is a signal device and only the cascodes take a bias (VBNC).} -400 -1030 0 0 0.2 0.2 {}
+
+T {Tail} 340 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MT L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -930 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 380 -900 0 0 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} 420 -870 0 0 {name=l3 lab=CS}
+C {devices/lab_pin.sym} 420 -900 0 0 {name=l4 lab=VDD}
+T {four VBP units (10 uA), no cascode so that
+the tail keeps 0.15 V at ss_cold, 1.62 V} 480 -930 0 0 0.2 0.2 {}
+
+T {Input pair} 140 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.35 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -680 0 0 {name=l5 lab=CS}
+C {devices/lab_pin.sym} 180 -650 0 0 {name=l6 lab=INN}
+C {devices/lab_pin.sym} 220 -620 0 0 {name=l7 lab=A}
+C {devices/lab_pin.sym} 220 -650 0 0 {name=l8 lab=CS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.35 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -680 0 0 {name=l9 lab=CS}
+C {devices/lab_pin.sym} 580 -650 0 0 {name=l10 lab=INP}
+C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=X}
+C {devices/lab_pin.sym} 620 -650 0 0 {name=l12 lab=CS}
+T {W L = 70 um2 each for offset, short L for
+gate voltage at ss_cold, weak inversion
+(gm1 about 90 uS at 5 uA), well at CS} 680 -700 0 0 0.2 0.2 {}
+
+T {First-stage load, low-voltage cascode mirror} 140 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=A}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l14 lab=VBNC}
+C {devices/lab_pin.sym} 220 -370 0 0 {name=l15 lab=A3}
+C {devices/lab_pin.sym} 220 -400 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l17 lab=A3}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l18 lab=A}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M4C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -430 0 0 {name=l21 lab=X}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l22 lab=VBNC}
+C {devices/lab_pin.sym} 620 -370 0 0 {name=l23 lab=X4}
+C {devices/lab_pin.sym} 620 -400 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l25 lab=X4}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=A}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l28 lab=VSS}
+T {cascodes at the VBNC unit's density (5 uA in 4 um),
+so the mirror keeps its Vds at every corner} 680 -430 0 0 0.2 0.2 {}
+T {L = 2 for matching, W/L = 2 to keep Vdsat
+under the cascode's headroom and the pole at A
+(which the feed-forward path sees) well above
+the unity-gain frequency} 680 -230 0 0 0.2 0.2 {}
+
+T {Feed-forward mirror} 940 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M14C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -430 0 0 {name=l29 lab=F}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=VBNC}
+C {devices/lab_pin.sym} 1020 -370 0 0 {name=l31 lab=F4}
+C {devices/lab_pin.sym} 1020 -400 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M14 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l33 lab=F4}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l34 lab=A}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l36 lab=VSS}
+T {copy of M3 and M3C, ratio 1:
+it takes the M1 branch only, so gmf = gm1 / 2 times 10} 1080 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -900 0 0 {name=M13 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -930 0 0 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l38 lab=F}
+C {devices/lab_pin.sym} 1320 -870 0 0 {name=l39 lab=F}
+C {devices/lab_pin.sym} 1320 -900 0 0 {name=l40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=M12 L=0.5 W=30 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -930 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 1580 -900 0 0 {name=l42 lab=F}
+C {devices/lab_pin.sym} 1620 -870 0 0 {name=l43 lab=OUT}
+C {devices/lab_pin.sym} 1620 -900 0 0 {name=l44 lab=VDD}
+T {diode, 1/10 of M12} 1240 -980 0 0 0.2 0.2 {}
+T {feed-forward and output pull-up in one:
+ten M13 units give gmf about 450 uS and 50 uA,
+which M10 sinks, so the feed-forward path
+needs no current of its own. L = 0.5 keeps the
+gate small and Vdsat under 0.29 V at 1.33 V out} 1680 -980 0 0 0.2 0.2 {}
+
+T {Second stage} 1940 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -1000 0 0 {name=M7 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -1030 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 1980 -1000 0 0 {name=l46 lab=VBP}
+C {devices/lab_pin.sym} 2020 -970 0 0 {name=l47 lab=Y7}
+C {devices/lab_pin.sym} 2020 -1000 0 0 {name=l48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -850 0 0 {name=M7C L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -880 0 0 {name=l49 lab=Y7}
+C {devices/lab_pin.sym} 1980 -850 0 0 {name=l50 lab=VBPC}
+C {devices/lab_pin.sym} 2020 -820 0 0 {name=l51 lab=Y}
+C {devices/lab_pin.sym} 2020 -850 0 0 {name=l52 lab=VDD}
+T {eight VBP units and their
+cascodes (20 uA)} 2080 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M6 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 0 0 {name=l53 lab=Y}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l54 lab=X}
+C {devices/lab_pin.sym} 2020 -170 0 0 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 2020 -200 0 0 {name=l56 lab=VSS}
+T {four times M3 at M3's density, so X sits at
+the level of A and the pair sees equal Vds
+(no systematic offset); gm2 about 180 uS} 2080 -230 0 0 0.2 0.2 {}
+
+T {Third stage} 2340 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -1000 0 0 {name=R8 L=47 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -1030 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 2400 -970 0 0 {name=l58 lab=S8}
+C {devices/lab_pin.sym} 2380 -1000 0 0 {name=l59 lab=VSS}
+T {48 kOhm: degenerates M8 to about 17 uS, so that
+gm3 = 180 uS although M10 carries all of the 50 uA.
+It tracks the bias resistor like the other gm} 2480 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -850 0 0 {name=M8 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -880 0 0 {name=l60 lab=S8}
+C {devices/lab_pin.sym} 2380 -850 0 0 {name=l61 lab=Y}
+C {devices/lab_pin.sym} 2420 -820 0 0 {name=l62 lab=G3}
+C {devices/lab_pin.sym} 2420 -850 0 0 {name=l63 lab=S8}
+T {wide, weak inversion and well at its source,
+for the least Vsg: Y stays above 0.25 V at ss_cold} 2480 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l64 lab=G3}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l65 lab=G3}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l67 lab=VSS}
+T {diode, 1/10 of M10} 2340 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=M10 L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -230 0 0 {name=l68 lab=OUT}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=l69 lab=G3}
+C {devices/lab_pin.sym} 2820 -170 0 0 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 2820 -200 0 0 {name=l71 lab=VSS}
+T {output pull-down, shares M12's current;
+L = 1 for output resistance (DC gain)} 2880 -230 0 0 0.2 0.2 {}
+
+T {Compensation} 1240 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=OUT}
+C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=Y}
+C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
+T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF,
+about 1.25 pF (a little above 1.15 pF for
+the mirror poles in the feed-forward path)} 1240 -380 0 0 0.2 0.2 {}
+T {Cc2 = CL gm2 gm3 / (gmf - gm1)^2,
+about 1.35 pF, doublets near 12.5 MHz} 1540 -340 0 0 0.2 0.2 {}
