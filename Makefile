@@ -6,6 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
+space := $(subst ,, )
+
 .PHONY: all netlists fbnet benches test pytest signoff pending clean
 
 all: netlists benches
@@ -26,13 +28,10 @@ build/gen/bolmon_fbnet.sch: xschem/bolmon_fbnet.py
 	@mkdir -p $(@D)
 	python3 $< > $@
 
-# main benches at the typical corner
+# main benches at the typical corner, with the table of their rows; a missed row fails after the table
 benches: netlists
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench (schematic, tt)"; \
-	  signoff sim signoff/bolmon.toml $$bench --corner tt > build/sim_$$bench.log 2>&1 || { tail -20 build/sim_$$bench.log; exit 1; }; \
-	  grep -E '^\S+ = ' build/sim_$$bench.log || true; \
-	done
+	@status=0; signoff sim signoff/bolmon.toml $(BENCHES) --corner tt || status=$$?; \
+	cat build/signoff/bolmon.sim.$(subst $(space),+,$(BENCHES))/spec/table.md; exit $$status
 
 test: pytest signoff pending
 

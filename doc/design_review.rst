@@ -22,8 +22,10 @@ the plan raised one more case (S1), kept here in the same form.
      - blocks rows at ss_cold
      - Short pair (L = 0.25 um) in weak inversion, each device in its own
        n-well tied to the common source.
-     - ``tests/test_headroom.py``: an operating point of the whole circuit at
-       ss_cold prints the tail's Vds and must show 0.15 V or more.
+     - the project's row tail_headroom (``tb/headroom.sp``): an operating
+       point of the whole circuit at zero and full-scale input prints the
+       tail's Vds, which must be 0.15 V or more at every corner (0.26 V at
+       ss_cold, 1.62 V).
    * - R2
      - The loop was budgeted with the feed-forward asymptote of the OTA, not
        with gm1/Cc1 below the doublets, so the 160 kOhm loop crossed close to

@@ -43,24 +43,22 @@ def label(x, y, net):
     components.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{len(components)} lab={net}}}")
 
 
-def nfet(name, x, y, width, drain, gate, source, body="VSS"):
+def fet(kind, name, x, y, width, top, gate, bottom, body):
     components.append(
-        f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} L=0.15 W={width} "
-        f"{FET_ATTRIBUTES} model=nfet_01v8 spiceprefix=X}}")
-    label(x + 20, y - 30, drain)
+        f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{name={name} L=0.15 W={width} "
+        f"{FET_ATTRIBUTES} model={kind}_01v8 spiceprefix=X}}")
+    label(x + 20, y - 30, top)
     label(x - 20, y, gate)
-    label(x + 20, y + 30, source)
+    label(x + 20, y + 30, bottom)
     label(x + 20, y, body)
+
+
+def nfet(name, x, y, width, drain, gate, source, body="VSS"):
+    fet("nfet", name, x, y, width, drain, gate, source, body)
 
 
 def pfet(name, x, y, width, source, gate, drain, body="VDD"):
-    components.append(
-        f"C {{sky130_fd_pr/pfet_01v8.sym}} {x} {y} 0 0 {{name={name} L=0.15 W={width} "
-        f"{FET_ATTRIBUTES} model=pfet_01v8 spiceprefix=X}}")
-    label(x + 20, y - 30, source)
-    label(x - 20, y, gate)
-    label(x + 20, y + 30, drain)
-    label(x + 20, y, body)
+    fet("pfet", name, x, y, width, source, gate, drain, body)
 
 
 def resistor(name, x, y, top, bottom):
