@@ -20,7 +20,50 @@ Systematic offset of -5.6 mV
   The second-stage device M6 first ran at a different current density from the
   load mirror, so node X settled away from node A and the input had to make up
   the difference. M6 now runs at four times M3's current in four times its
-  width, which brings the systematic offset to -0.24 mV.
+  width, which brings the systematic offset to -0.24 mV. Since the load mirror
+  was degenerated (below), M6 runs at W/L = 1.5 so that its Vgs equals M3's
+  Vgs plus the drop on R3, which keeps X at the level of A.
+
+Output noise of 217 uV against 150 uV
+  The first circuit gave 217 uV at tt and 273 uV at ss_hot from the noise
+  bench. Listing each device's share in a .noise run at tt showed three causes.
+  Half of the noise power came from the bias distribution and the bias cell:
+  the VBP diode's and the reference mirror's noise moved the tail current, and
+  the feed-forward mirror, which copies the M1 branch alone, carried it to the
+  output. The NMOS load mirror came next: its noise current enters the
+  feed-forward path at full weight where the input signal enters at half, and
+  its small devices gave much flicker noise. Third, the input pair's white
+  noise alone was about 20 nV/rtHz, the whole of the budget, and the loop's
+  noise gain rises to 5 and more between 150 kHz and 1 MHz. Three steps were
+  tried in turn, each simulated at tt before the next:
+
+  1. A 1 MOhm res_high_po and a 4 pF MIM capacitor now low-pass VBP at
+     40 kHz between the VBP diode and the OTA: 217 to 155 uV.
+  2. Source resistors on the load and feed-forward mirrors (gm R about 1.5)
+     cut their noise current: 155 to 108 uV, but the pole at A dropped and
+     the OTA's phase margin fell from 65 to 53 degrees; with smaller mirror
+     devices to win the pole back, 120 uV at 65 degrees.
+  3. The tail current doubled to 20 uA (gm1 about 175 uS), with the
+     feed-forward mirror ratio cut from 10 to 6 so the output branch grows
+     from 50 to 60 uA only, Cc1 raised to CL/2 for the new gmf = 3 gm1, and
+     the degenerated mirrors kept at the old current density: 91 uV at tt and
+     111 uV at ss_hot, with the OTA's phase margin at 62 to 70 degrees.
+
+  The supply current rose from 113 to 146 uA at tt (limit 160).
+
+OTA phase margin of 56.7 degrees at ff_hot
+  With gmf = 5 gm1 the doublets sat close to the pole at A, which is lowest at
+  ff_hot, and the cancellation row missed its 60 degrees there. The third noise
+  step above (gmf = 3 gm1, Cc1 = CL/2) moved the doublets away from that pole:
+  the row's worst is now 62.4 degrees at ff_cold.
+
+DC gain of 91.7 dB at ss_hot after the noise fix
+  To keep X at the level of the degenerated A, M6 first ran at W/L = 2 with
+  L = 2, and its Vdsat of 0.29 V at ss_hot met a second-stage output Y of only
+  0.42 V, held low by M8's source-gate voltage. The second stage's gain fell
+  from 47 to 38 dB at ss_hot. M6 is now 12/8 (twice the length for the output
+  resistance, W set so that X meets A) and M8 is a low-Vt PMOS, which lifts Y: the DC gain is now 104.5
+  to 110.8 dB over the corners.
 
 Feedback network
 ----------------

@@ -24,8 +24,8 @@ the plan raised one more case (S1), kept here in the same form.
        n-well tied to the common source.
      - the project's row tail_headroom (``tb/headroom.sp``): an operating
        point of the whole circuit at zero and full-scale input prints the
-       tail's Vds, which must be 0.15 V or more at every corner (0.26 V at
-       ss_cold, 1.62 V).
+       tail's Vds, which must be 0.15 V or more at every corner (0.22 V at
+       ss_cold, 1.62 V, schematic, in ``signoff run signoff/bolmon.toml``).
    * - R2
      - The loop was budgeted with the feed-forward asymptote of the OTA, not
        with gm1/Cc1 below the doublets, so the 160 kOhm loop crossed close to

@@ -43,5 +43,6 @@ meas ac f_cross when tloop_db=0 fall=last
 meas ac phase_cross find tloop_deg at=f_cross
 let pm_deg = 180 + phase_cross
 echo "pm_deg = $&pm_deg"
+wrdata loop_gain.txt tloop_db tloop_deg
 .endc
 .end

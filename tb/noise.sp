@@ -25,6 +25,8 @@ if iref_ua < 2.5 or iref_ua > 10
 end
 
 noise v(out) ipd dec 40 1k 1meg
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let out_uv = 1e6*onoise_total
 echo "out_uv = $&out_uv"

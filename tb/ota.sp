@@ -35,5 +35,6 @@ meas ac ugf when gain_db=0 fall=last
 meas ac phase_ugf find gain_deg at=ugf
 let pm_deg = 180 + phase_ugf
 echo "pm_deg = $&pm_deg"
+wrdata ota_gain.txt gain_db gain_deg
 .endc
 .end

@@ -39,7 +39,7 @@ T {Two NMOS units take the
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l10 lab=VBP}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l10 lab=vbpd}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l11 lab=npb}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l12 lab=VDD}
 T {OTA unit PMOS, gate
@@ -48,12 +48,12 @@ tied to the cascode drain} 360 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -180 0 0 {name=l13 lab=npb}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l14 lab=VBPC}
-C {devices/lab_pin.sym} 320 -120 0 0 {name=l15 lab=VBP}
+C {devices/lab_pin.sym} 320 -120 0 0 {name=l15 lab=vbpd}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l16 lab=VDD}
 T {OTA PMOS cascode unit} 360 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 50 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 20 0 0 {name=l17 lab=VBP}
+C {devices/lab_pin.sym} 320 20 0 0 {name=l17 lab=vbpd}
 C {devices/lab_pin.sym} 280 50 0 0 {name=l18 lab=VBNC}
 C {devices/lab_pin.sym} 320 80 0 0 {name=l19 lab=nnb}
 C {devices/lab_pin.sym} 320 50 0 0 {name=l20 lab=VSS}
@@ -100,7 +100,7 @@ unit keeps 0.2 V above Vdsat} 960 150 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M11 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l42 lab=VBP}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l42 lab=vbpd}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l43 lab=npe}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l44 lab=VDD}
 T {PMOS unit, 2.5 uA} 1260 -340 0 0 0.2 0.2 {}
@@ -128,7 +128,7 @@ T {NMOS unit, gate tied to the cascode
 drain, so VBN is the gate voltage for
 exactly the PMOS unit's current} 1260 150 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -230 0 0 {name=l57 lab=VBP}
 C {devices/lab_pin.sym} 1500 -170 0 0 {name=l58 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -200 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1500 130 0 0 {name=l62 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 100 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 70 0 0 {name=l63 lab=VBNC}
 C {devices/lab_pin.sym} 1650 130 0 0 {name=l64 lab=VSS}
-T {0.8 pF each, bottom plate on the rail that the
+T {0.8 pF each (C1 4 pF, the VBP filter's), bottom plate on the rail that the
 gate's source sits on. The bias nodes are 1/gm
 (tens of kOhm), so without these a step at the
 OTA output kicks them through the mirrors' Cgd,
@@ -169,3 +169,17 @@ C {devices/lab_pin.sym} 1850 330 0 0 {name=l74 lab=VSS}
 T {Estimated: the bias nets run about
 300 um across the OTA, IREF about
 100 um from the bias cell} 1810 380 0 0 0.2 0.2 {}
+
+T {VBP filter} 1460 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -600 0 0 {name=RF L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -630 0 0 {name=l80 lab=vbpd}
+C {devices/lab_pin.sym} 1500 -570 0 0 {name=l81 lab=VBP}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l82 lab=VDD}
+T {about 1 MOhm (res_high_po, folded, n-well on VDD) with C1
+(4 pF) gives a 40 kHz pole between the VBP diode and the
+OTA's tail and second-stage sources: the diode's and the
+reference's noise (half of the output noise without it)
+stays out of the 0.15 to 1 MHz band where the loop's noise
+gain is 5 or more. The diode node vbpd feeds M6 and M11,
+which need no filter. The pole settles in 25 us after
+start-up, inside the 40 us that the start-up bench allows} 1560 -640 0 0 0.2 0.2 {}

@@ -17,13 +17,15 @@ C {devices/ipin.sym} -400 -1060 0 0 {name=p9 lab=VBNC}
 T {VBN is not used inside: every NMOS here is a signal device and only the cascodes take a bias (VBNC).} -400 -1030 0 0 0.2 0.2 {}
 
 T {Tail} 340 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MT L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MT L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -930 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 420 -870 0 0 {name=l3 lab=CS}
 C {devices/lab_pin.sym} 420 -900 0 0 {name=l4 lab=VDD}
-T {four VBP units (10 uA), no cascode so that
-the tail keeps 0.15 V at ss_cold, 1.62 V} 480 -930 0 0 0.2 0.2 {}
+T {eight VBP units (20 uA), no cascode so that
+the tail keeps 0.15 V at ss_cold, 1.62 V;
+20 uA doubles gm1 and halves the pair's
+and the loads' input-referred noise power} 480 -930 0 0 0.2 0.2 {}
 
 T {Input pair} 140 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.35 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,50 +40,66 @@ C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=X}
 C {devices/lab_pin.sym} 620 -650 0 0 {name=l12 lab=CS}
 T {W L = 70 um2 each for offset, short L for
 gate voltage at ss_cold, weak inversion
-(gm1 about 90 uS at 5 uA), well at CS} 680 -700 0 0 0.2 0.2 {}
+(gm1 about 171 uS at 10 uA), well at CS} 680 -700 0 0 0.2 0.2 {}
 
 T {First-stage load, low-voltage cascode mirror} 140 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=A}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l14 lab=VBNC}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l15 lab=A3}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l17 lab=A3}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l18 lab=A}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l19 lab=S3}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M4C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M4C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l21 lab=X}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l22 lab=VBNC}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l23 lab=X4}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l25 lab=X4}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=A}
-C {devices/lab_pin.sym} 620 -170 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l27 lab=S4}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l28 lab=VSS}
-T {cascodes at the VBNC unit's density (5 uA in 4 um),
+T {cascodes at the VBNC unit's density (10 uA in 8 um),
 so the mirror keeps its Vds at every corner} 680 -430 0 0 0.2 0.2 {}
-T {L = 2 for matching, W/L = 2 to keep Vdsat
-under the cascode's headroom and the pole at A
-(which the feed-forward path sees) well above
-the unity-gain frequency} 680 -230 0 0 0.2 0.2 {}
+T {W/L = 4 at 10 uA, as dense as before; L = 1 keeps
+the gate area, and so the pole at A that the
+feed-forward path sees, above the unity-gain
+frequency although R3 lowers the gm at A} 680 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 220 -80 0 0 {name=R3 L=45 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -110 0 0 {name=l200 lab=S3}
+C {devices/lab_pin.sym} 220 -50 0 0 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 200 -80 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 620 -80 0 0 {name=R4 L=45 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 -110 0 0 {name=l203 lab=S4}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l204 lab=VSS}
+C {devices/lab_pin.sym} 600 -80 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1020 -80 0 0 {name=R14 L=45 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 -110 0 0 {name=l206 lab=S14}
+C {devices/lab_pin.sym} 1020 -50 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1000 -80 0 0 {name=l208 lab=VSS}
+T {13 kOhm, 1.41 um wide for matching: 0.13 V at 10 uA
+degenerates M3, M4 and M14 (gm R about 1.5), which cuts
+their noise current (flicker most) and the load's share of
+the offset by 2.5; R3 and R4 match better than M3 and M4} 680 -60 0 0 0.2 0.2 {}
 
 T {Feed-forward mirror} 940 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M14C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M14C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -430 0 0 {name=l29 lab=F}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=VBNC}
 C {devices/lab_pin.sym} 1020 -370 0 0 {name=l31 lab=F4}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M14 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l33 lab=F4}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l34 lab=A}
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l35 lab=S14}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l36 lab=VSS}
-T {copy of M3 and M3C, ratio 1:
-it takes the M1 branch only, so gmf = gm1 / 2 times 10} 1080 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -900 0 0 {name=M13 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of M3, M3C and R3, ratio 1:
+it takes the M1 branch only, so gmf = gm1 / 2 times 6} 1080 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -900 0 0 {name=M13 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -930 0 0 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1280 -900 0 0 {name=l38 lab=F}
 C {devices/lab_pin.sym} 1320 -870 0 0 {name=l39 lab=F}
@@ -91,9 +109,9 @@ C {devices/lab_pin.sym} 1620 -930 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1580 -900 0 0 {name=l42 lab=F}
 C {devices/lab_pin.sym} 1620 -870 0 0 {name=l43 lab=OUT}
 C {devices/lab_pin.sym} 1620 -900 0 0 {name=l44 lab=VDD}
-T {diode, 1/10 of M12} 1240 -980 0 0 0.2 0.2 {}
+T {diode, 1/6 of M12} 1240 -980 0 0 0.2 0.2 {}
 T {feed-forward and output pull-up in one:
-ten M13 units give gmf about 450 uS and 50 uA,
+six M13 units give gmf = 3 gm1, about 510 uS, and 60 uA,
 which M10 sinks, so the feed-forward path
 needs no current of its own. L = 0.5 keeps the
 gate small and Vdsat under 0.29 V at 1.33 V out} 1680 -980 0 0 0.2 0.2 {}
@@ -111,14 +129,16 @@ C {devices/lab_pin.sym} 2020 -820 0 0 {name=l51 lab=Y}
 C {devices/lab_pin.sym} 2020 -850 0 0 {name=l52 lab=VDD}
 T {eight VBP units and their
 cascodes (20 uA)} 2080 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M6 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M6 L=8 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l53 lab=Y}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l54 lab=X}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l56 lab=VSS}
-T {four times M3 at M3's density, so X sits at
-the level of A and the pair sees equal Vds
-(no systematic offset); gm2 about 180 uS} 2080 -230 0 0 0.2 0.2 {}
+T {W/L = 1.5 at 20 uA: Vgs6 equals Vgs3 plus the drop on R3
+(set by an operating-point run at tt), so X sits at the level
+of A and the pair sees equal Vds (no systematic offset);
+gm2 about 115 uS. L = 8 for the stage's gain (ro6 sets
+the resistance at Y)} 2080 -230 0 0 0.2 0.2 {}
 
 T {Third stage} 2340 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -1000 0 0 {name=R8 L=47 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -126,15 +146,16 @@ C {devices/lab_pin.sym} 2400 -1030 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 2400 -970 0 0 {name=l58 lab=S8}
 C {devices/lab_pin.sym} 2380 -1000 0 0 {name=l59 lab=VSS}
 T {48 kOhm: degenerates M8 to about 17 uS, so that
-gm3 = 180 uS although M10 carries all of the 50 uA.
+gm3 = 180 uS although M10 carries all of the 60 uA.
 It tracks the bias resistor like the other gm} 2480 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -850 0 0 {name=M8 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -850 0 0 {name=M8 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -880 0 0 {name=l60 lab=S8}
 C {devices/lab_pin.sym} 2380 -850 0 0 {name=l61 lab=Y}
 C {devices/lab_pin.sym} 2420 -820 0 0 {name=l62 lab=G3}
 C {devices/lab_pin.sym} 2420 -850 0 0 {name=l63 lab=S8}
-T {wide, weak inversion and well at its source,
-for the least Vsg: Y stays above 0.25 V at ss_cold} 2480 -880 0 0 0.2 0.2 {}
+T {low-Vt, wide, weak inversion and well at its source,
+for the least Vsg: Y sits high enough that M6 (Vdsat
+0.29 V at ss_hot) stays saturated at every corner} 2480 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -230 0 0 {name=l64 lab=G3}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l65 lab=G3}
@@ -150,14 +171,17 @@ T {output pull-down, shares M12's current;
 L = 1 for output resistance (DC gain)} 2880 -230 0 0 0.2 0.2 {}
 
 T {Compensation} 1240 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=OUT}
 C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=Y}
 C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
-T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF,
-about 1.25 pF (a little above 1.15 pF for
-the mirror poles in the feed-forward path)} 1240 -380 0 0 0.2 0.2 {}
-T {Cc2 = CL gm2 gm3 / (gmf - gm1)^2,
-about 1.35 pF, doublets near 12.5 MHz} 1540 -340 0 0 0.2 0.2 {}
+T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF:
+gm1 = 171 uS and gmf = 3 gm1 give CL / 2,
+2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
+T {Cc2 = CL gm2 gm3 / (gmf - gm1)^2 gives 0.8 pF
+(gm2 115 uS, gm3 175 uS); 1.35 pF is kept, since
+0.8 pF left 61 degrees at tt in the ota bench with
+an earlier M6, too near the 60 of the row at ff.
+Doublets near (gmf - gm1) / CL, 11.8 MHz} 1540 -340 0 0 0.2 0.2 {}
