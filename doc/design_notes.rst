@@ -84,6 +84,19 @@ Replica currents 5.6 % low
 Benches
 -------
 
+Phase margin read at one crossing, through a wrapped phase
+  The loop and ota benches first took the phase at the last falling unity-gain
+  crossing from ngspice's continuous phase. While a larger gm3 was tried in the
+  third stage, the ota bench printed margins of 238 and 401 degrees, which the
+  row would have taken as met: a sharp resonance below the crossing had moved
+  the phase by more than 180 degrees between two points. A loop gain that
+  crosses unity three times was also judged at its last crossing only. Both
+  benches now write the real and imaginary parts of the gain on a sweep of 100
+  points a decade, and tb/margin.py unwraps the phase up to the last crossing,
+  takes the least margin over every crossing, and voids the run when the
+  phase moves by more than 45 degrees between points, rises by more than
+  90 degrees, or sits above 0 at a crossing.
+
 Settling window closed after the next edge had begun
   The step bench first measured each edge's settling up to the next edge's
   50 % point. The output moves within the 10 ns edge, so the value taken as

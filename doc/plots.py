@@ -42,13 +42,20 @@ def finish(fig, axes, xlabel, title, name):
     save(fig, name)
 
 
+def bode(path):
+    """Frequency, gain in dB and unwrapped phase in degrees, from a file of real and imaginary parts."""
+    frequency, (real, imaginary) = columns(path, 2)
+    gain = real + 1j * imaginary
+    return frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))
+
+
 def loop_gain():
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     for number, name in RANGES.items():
-        frequency, (gain, degrees) = columns(RUNS / f"loop/tt_range_sel_{number}/loop_gain.txt", 2)
+        frequency, gain, degrees = bode(RUNS / f"loop/tt_range_sel_{number}/loop_gain.txt")
         magnitude.semilogx(frequency, gain, label=f"loop, {name}")
         phase.semilogx(frequency, degrees, label=f"loop, {name}")
-    frequency, (gain, degrees) = columns(RUNS / "ota/tt/ota_gain.txt", 2)
+    frequency, gain, degrees = bode(RUNS / "ota/tt/ota_gain.txt")
     magnitude.semilogx(frequency, gain, "--", label="OTA on 4.6 pF")
     phase.semilogx(frequency, degrees, "--", label="OTA on 4.6 pF")
     magnitude.set_ylabel("gain (dB)")

@@ -33,16 +33,14 @@ if iref_ua < 2.5 or iref_ua > 10
   echo "Error: the bias is not running"
 end
 
-ac dec 40 0.1 1g
+ac dec 100 0.1 1g
 let gain = -v(out)/v(inn)
-let tloop = -v(sense)/v(inn)
-let tloop_db = db(tloop)
-let tloop_deg = 180/pi*cph(tloop)
 meas ac dc_gain_db find vdb(gain) at=0.1
-meas ac f_cross when tloop_db=0 fall=last
-meas ac phase_cross find tloop_deg at=f_cross
-let pm_deg = 180 + phase_cross
-echo "pm_deg = $&pm_deg"
-wrdata loop_gain.txt tloop_db tloop_deg
+
+* the margin is read by tb/margin.py over every unity-gain crossing
+let tloop = -v(sense)/v(inn)
+let tloop_re = real(tloop)
+let tloop_im = imag(tloop)
+wrdata loop_gain.txt tloop_re tloop_im
 .endc
 .end

@@ -27,14 +27,11 @@ end
 let out_dc = v(out)
 echo "out_dc = $&out_dc"
 
-ac dec 40 1 1g
+* the margin is read by tb/margin.py over every unity-gain crossing
+ac dec 100 1 1g
 let gain = -v(out)/v(inn)
-let gain_db = db(gain)
-let gain_deg = 180/pi*cph(gain)
-meas ac ugf when gain_db=0 fall=last
-meas ac phase_ugf find gain_deg at=ugf
-let pm_deg = 180 + phase_ugf
-echo "pm_deg = $&pm_deg"
-wrdata ota_gain.txt gain_db gain_deg
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata ota_gain.txt gain_re gain_im
 .endc
 .end

@@ -96,5 +96,5 @@ that `make` leaves in build/.
 configuration in signoff/, and prints signoff/pending.
 
 The benches are plain ngspice decks in tb/, and the measurement scripts beside
-them need Python with numpy (pytest for the tests). doc/design_review.rst keeps
+them need Python with numpy (pytest and scipy for the tests). doc/design_review.rst keeps
 the review of the plan, and doc/design_notes.rst the failures met in the design.
