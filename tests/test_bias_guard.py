@@ -55,5 +55,6 @@ def test_held_off_bias_voids_the_run(held_off, bench, extra):
 
 def test_running_bias_passes_the_guard(running):
     done = run(["signoff", "sim", "signoff/bolmon.toml", "noise", "--corner", "tt"], running)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     assert "iref_ua=" in done.stdout, done.stdout[-2000:]
     assert "bias is not running" not in done.stdout
