@@ -2,8 +2,8 @@ Design notes
 ============
 
 These notes keep each design failure met while building the first transistor
-circuit, with its cause and the fix. Figures are from the schematic at the named
-corner.
+circuit, with its cause and the fix. Figures are from the schematic, in
+``signoff sim`` runs of the named bench at the named corner.
 
 Amplifier
 ---------
@@ -43,7 +43,7 @@ Output noise of 217 uV against 150 uV
      cut their noise current: 155 to 108 uV, but the pole at A dropped and
      the OTA's phase margin fell from 65 to 53 degrees; with smaller mirror
      devices to win the pole back, 120 uV at 65 degrees.
-  3. The tail current doubled to 20 uA (gm1 about 175 uS), with the
+  3. The tail current doubled to 20 uA (gm1 about 171 uS), with the
      feed-forward mirror ratio cut from 10 to 6 so the output branch grows
      from 50 to 60 uA only, Cc1 raised to CL/2 for the new gmf = 3 gm1, and
      the degenerated mirrors kept at the old current density: 91 uV at tt and
@@ -55,15 +55,19 @@ OTA phase margin of 56.7 degrees at ff_hot
   With gmf = 5 gm1 the doublets sat close to the pole at A, which is lowest at
   ff_hot, and the cancellation row missed its 60 degrees there. The third noise
   step above (gmf = 3 gm1, Cc1 = CL/2) moved the doublets away from that pole:
-  the row's worst is now 62.4 degrees at ff_cold.
+  the row's worst is now 62.1 degrees at ff_cold.
 
 DC gain of 91.7 dB at ss_hot after the noise fix
   To keep X at the level of the degenerated A, M6 first ran at W/L = 2 with
   L = 2, and its Vdsat of 0.29 V at ss_hot met a second-stage output Y of only
   0.42 V, held low by M8's source-gate voltage. The second stage's gain fell
-  from 47 to 38 dB at ss_hot. M6 is now 12/8 (twice the length for the output
-  resistance, W set so that X meets A) and M8 is a low-Vt PMOS, which lifts Y: the DC gain is now 104.5
-  to 110.8 dB over the corners.
+  from 47 to 38 dB at ss_hot. M6 is now 12/8 (four times the length for the
+  output resistance, W set so that X meets A). M8 was then made a low-Vt PMOS
+  to lift Y, but that device is outside the specification's set of nfet_01v8
+  and pfet_01v8. With a standard PMOS at 16/0.5 the loop bench gave 88.6 dB at
+  ss_hot. M8 is now a standard PMOS at 32/0.25, whose short channel lowers the
+  threshold: Y sits at 0.60 V at ss_hot and 0.42 V at ss_cold, 0.22 V or more
+  above M6's Vdsat, and the DC gain is 102.1 to 108.3 dB over the corners.
 
 Feedback network
 ----------------

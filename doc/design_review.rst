@@ -32,7 +32,7 @@ the plan raised one more case (S1), kept here in the same form.
        its feedback pole and settled slowly at ss_hot.
      - blocks settling
      - gm1, gm2, gm3 and gmf raised by 1.5 with Cc unchanged (gm1/Cc1 =
-       12.5 MHz in the plan, 11.8 MHz in the present sizing from its tt
+       12.5 MHz in the plan, 11.6 MHz in the present sizing from its tt
        operating point), CfH of 1.1 pF, settling budgeted from the
        closed-loop poles.
      - settling and phase_margin rows at every corner.

@@ -148,14 +148,15 @@ C {devices/lab_pin.sym} 2380 -1000 0 0 {name=l59 lab=VSS}
 T {48 kOhm: degenerates M8 to about 17 uS, so that
 gm3 = 180 uS although M10 carries all of the 60 uA.
 It tracks the bias resistor like the other gm} 2480 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -850 0 0 {name=M8 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -850 0 0 {name=M8 L=0.25 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -880 0 0 {name=l60 lab=S8}
 C {devices/lab_pin.sym} 2380 -850 0 0 {name=l61 lab=Y}
 C {devices/lab_pin.sym} 2420 -820 0 0 {name=l62 lab=G3}
 C {devices/lab_pin.sym} 2420 -850 0 0 {name=l63 lab=S8}
-T {low-Vt, wide, weak inversion and well at its source,
-for the least Vsg: Y sits high enough that M6 (Vdsat
-0.29 V at ss_hot) stays saturated at every corner} 2480 -880 0 0 0.2 0.2 {}
+T {short, wide, weak inversion and well at its source,
+for the least Vsg (L = 0.25 lowers the threshold): Y sits
+0.22 V or more above M6's Vdsat at every corner
+(0.42 V at ss_cold, 0.60 V at ss_hot)} 2480 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -230 0 0 {name=l64 lab=G3}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l65 lab=G3}
@@ -181,7 +182,7 @@ T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF:
 gm1 = 171 uS and gmf = 3 gm1 give CL / 2,
 2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
 T {Cc2 = CL gm2 gm3 / (gmf - gm1)^2 gives 0.8 pF
-(gm2 115 uS, gm3 175 uS); 1.35 pF is kept, since
+(gm2 115 uS, gm3 180 uS); 1.35 pF is kept, since
 0.8 pF left 61 degrees at tt in the ota bench with
 an earlier M6, too near the 60 of the row at ff.
 Doublets near (gmf - gm1) / CL, 11.8 MHz} 1540 -340 0 0 0.2 0.2 {}

@@ -46,31 +46,33 @@ the band where the loop's noise gain is high.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/bolmon.toml` on
-2026-12-24, on the schematic of every block (xschem netlists with the kit's
-junction areas and estimated wire loads; no layout is drawn yet), at the five
-corners of the specification and, for the mismatch rows, 40 fixed-seed samples
-at tt. The run ends in SIGNOFF OPEN: every row is met except the Verilog-A
-model's agreement, which is not built yet (see signoff/pending).
+The figures below come from `signoff sim signoff/bolmon.toml BENCH --corner
+CORNER`, one run of each bench at each of the five corners of the
+specification on 2026-12-24, with the mismatch rows from the transfer bench's
+40 fixed-seed samples at tt. They are from the schematic of every block (xschem
+netlists with the kit's junction areas and estimated wire loads; no layout is
+drawn yet). `signoff run signoff/bolmon.toml` in CI makes the same runs and ends
+in SIGNOFF OPEN: every row is met except the Verilog-A model's agreement, which
+is not built yet (see signoff/pending).
 
 | Row | Limit | Worst | Where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 1.1088 mV | tt, sigma of 40 samples |  | met on the schematic |
-| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4.0001 | ff_hot | 4 to 4.0001 | met on the schematic |
-| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 3.9932 | tt sample 8 | 3.9932 to 4.0068 | met on the schematic |
-| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.63 dB | ff_hot range_sel=1 | 102.63 to 110.18 dB | met on the schematic |
-| Phase margin of the transimpedance loop | at least 55 deg | 72.673 deg | ff_hot range_sel=0 | 72.673 to 86.816 deg | met on the schematic |
-| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 62.301 deg | ff_cold | 62.301 to 70.395 deg | met on the schematic |
-| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5738 us | ss_hot range_sel=0 | 0.56462 to 1.5738 us | met on the schematic |
-| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 111.22 uV | ss_hot | 66.224 to 111.22 uV | met on the schematic |
+| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 1.0847 mV | tt, sigma of 40 samples |  | met on the schematic |
+| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4.00004 | ss_hot and ff_hot | 4.00003 to 4.00004 | met on the schematic |
+| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 3.9937 | tt sample 16 | 3.9937 to 4.0063 | met on the schematic |
+| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.10 dB | ss_hot range_sel=0 | 102.10 to 108.27 dB | met on the schematic |
+| Phase margin of the transimpedance loop | at least 55 deg | 72.545 deg | ff_hot range_sel=0 | 72.545 to 86.562 deg | met on the schematic |
+| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 62.111 deg | ff_cold | 62.111 to 70.205 deg | met on the schematic |
+| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5669 us | ss_hot range_sel=0 | 0.5656 to 1.5669 us | met on the schematic |
+| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 110.79 uV | ss_hot | 65.991 to 110.79 uV | met on the schematic |
 | Supply current with no input current | at most 160 uA | 146.09 uA | tt | 144.97 to 146.09 uA | met on the schematic |
-| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.8703 V | ss_hot | 0.73359 to 0.8703 V | met on the schematic |
-| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.00097784 % | tt |  | met on the schematic |
-| Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99998 | ff_hot | 0.99998 to 1 | met on the schematic |
+| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87032 V | ss_hot | 0.73355 to 0.87032 V | met on the schematic |
+| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0011419 % | tt |  | met on the schematic |
+| Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99999 | ss_hot | 0.99999 to 1 | met on the schematic |
 | Settling time of the Verilog-A model against the transistor circuit | at most 15 % | | | | not measured |
-| Open-loop DC gain, stretch | at least 110 dB | 102.63 dB | ff_hot range_sel=1 | 102.63 to 110.18 dB | missed on the schematic (stretch) |
-| Input offset sigma, stretch | at most 1.5 mV | 1.1088 mV | tt, sigma of 40 samples |  | met on the schematic (stretch) |
-| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.22422 V | ss_cold | 0.22422 to 0.8677 V | met on the schematic |
+| Open-loop DC gain, stretch | at least 110 dB | 102.10 dB | ss_hot range_sel=0 | 102.10 to 108.27 dB | missed on the schematic (stretch) |
+| Input offset sigma, stretch | at most 1.5 mV | 1.0847 mV | tt, sigma of 40 samples |  | met on the schematic (stretch) |
+| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.22419 V | ss_cold | 0.22419 to 0.86766 V | met on the schematic |
 
 The plots in doc/ (loop_gain.png, step.png, transfer.png, noise.png) are
 generated by doc/plots.py from the typical-corner runs that `make benches`
