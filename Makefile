@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 space := $(subst ,, )
 
-.PHONY: all netlists fbnet benches test pytest signoff pending clean
+.PHONY: all netlists fbnet benches crossings test pytest signoff pending clean
 
 all: netlists benches
 
@@ -32,6 +32,15 @@ build/gen/bolmon_fbnet.sch: xschem/bolmon_fbnet.py
 benches: netlists
 	@status=0; signoff sim signoff/bolmon.toml $(BENCHES) --corner tt || status=$$?; \
 	cat build/signoff/bolmon.sim.$(subst $(space),+,$(BENCHES))/spec/table.md; exit $$status
+
+# the benches at the crossing corners of tb/crossings.toml, three calls at a time, then their table
+# A missed or void row fails the target once the table is written.
+crossings: netlists
+	@rm -rf build/signoff/crossings && mkdir -p build/signoff/crossings
+	@date '+%Y-%m-%d' > build/signoff/crossings/date
+	python3 tb/crossings.py jobs tb/crossings.toml build/signoff/crossings | \
+	  xargs -P 3 -L 1 sh -c 'mkdir -p $$0 && signoff sim "$$@" > $$0/sim.log 2>&1; echo $$? > $$0/status'
+	python3 tb/crossings.py table tb/crossings.toml build/signoff/crossings doc/crossings.rst
 
 test: pytest signoff pending
 

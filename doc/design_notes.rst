@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first transistor
+These notes keep each design failure met while building the transistor
 circuit, with its cause and the fix. Figures are from the schematic, in
-``signoff sim`` runs of the named bench at the named corner.
+``signoff sim`` runs of the named bench at the named corner, unless a note
+says otherwise.
 
 Amplifier
 ---------
@@ -69,6 +70,63 @@ DC gain of 91.7 dB at ss_hot after the noise fix
   threshold: Y sits at 0.60 V at ss_hot and 0.42 V at ss_cold, 0.22 V or more
   above M6's Vdsat, and the DC gain is 102.1 to 108.3 dB over the corners.
 
+Inner Miller loops unstable at light load
+  With the sampling capacitor off, a full-scale step in the 160 kOhm range left
+  OUT ringing near 12 MHz, and the ota bench with 2 pF of load or less showed
+  gain peaks of 10 to 15 dB between 10 and 20 MHz with the phase rising through
+  zero. An operating-point run at tt gave the cause: gm2 was 114 uS and gm3
+  180 uS. For the reversed nested Miller OTA with the feed-forward stage the
+  non-dominant pair is 1 + s b1 + s^2 b2 with b2 = Cc2 CL / (gm2 gm3) and
+  b1 = (Cc2 / gm3) (CL / Cc1 + 1 - gm3 / gm2). With gm3 above gm2, b1 falls
+  with the load and turns negative below CL = Cc1 (gm3 / gm2 - 1), 1.3 pF here,
+  so the OTA had right-half-plane poles with its wiring alone. The double
+  pole-zero cancellation holds for any ratio of gm2 to gm3 once
+  Cc1 = CL gm1 / (gmf - gm1), so we moved that ratio:
+
+  1. M10B, a fixed pull-down on VBN, now carries 20 uA of M12's current, and
+     M10 mirrors M9 six to one instead of ten to one. gm3 falls to about
+     100 uS with the same feed-forward current.
+  2. M6 runs at W/L = 2 for gm2 of about 140 uS.
+  3. CLX, 3 pF of MIM at OUT, keeps the OTA's load between 4 and 7.5 pF. At
+     light load the feed-forward path alone sets the crossover (gmf / CL), and
+     with 1 pF the ota bench read 60 degrees at ff_cold.
+
+  The loop's gain margin past the crossover is now 14.6 dB or more at every
+  corner, with and without the sampling capacitor, and the unloaded step
+  settles in 1.65 us at ss_hot.
+
+Output stage starved at full scale
+  The first M10B carried 35 uA. At full scale in the 40 kOhm range OUT sources
+  20 uA, and at ss_hot and ss_cold M12 then had nothing left for M10: Y rose to
+  the supply, the step took 3.9 us to settle and monotonicity fell to 0.75 at
+  ss_hot. M10B now carries 20 uA, so M10 keeps about 25 uA at full scale.
+
+Output noise of 136 to 147 uV after the load fix
+  The noise bench gave 136 uV at ss_hot (111 uV before). A .noise run with the
+  contributions listed showed the VBN diode in the bias distribution and M9
+  near the top: VBN's flicker noise reached OUT through M10B. A 0.45 MOhm
+  res_high_po and a 3.2 pF MIM now low-pass VBN at M10B's gate (110 kHz), and
+  the noise is 124 uV at ss_hot.
+
+Systematic offset of 1 to 2.3 mV
+  The pair's drains sit at A and X. A is Vgs3 plus the drop on R3, and X is
+  Vgs6, so whenever the two differ the pair sees unequal Vds and the short
+  input devices turn that into offset (about 1 mV for every 50 mV between A
+  and X).
+  The first circuit matched them at tt only (1.04 mV at ff_hot), and the wider
+  M6 of the load fix made it -1.6 to -2.3 mV. Four attempts, each run on the
+  transfer bench at the five corners without mismatch:
+
+  1. M3, M4 and M14 at W = 8 to lower A: -0.73 to -0.89 mV, but the larger
+     gates at A cost the ota bench 12 degrees at ff_cold (55 degrees).
+  2. R3, R4 and R14 at L = 25 with M6 at 24/8: -0.61 to -0.80 mV, noise
+     146 uV at ss_hot.
+  3. The same resistors with M6 at 18/8: -0.29 to +0.55 mV, noise 147 uV.
+  4. R3, R4 and R14 at L = 35 (about 10 kOhm) with M6 at 16/8: -0.38 to
+     +0.42 mV, which is the present circuit.
+
+  The crossings outside CI are in the crossing table.
+
 Feedback network
 ----------------
 
@@ -118,3 +176,12 @@ Device current lost after ``reset``
   longer saved, so the measure failed on the second ramp. The deck saves it
   again after the reset, and its measures sit a few microseconds before the end
   of each run, since a measure exactly at the stop time fell outside the data.
+
+AC sweep noise in the ota bench
+  While the load fix was tried, one variant's ota run read a gain that jumped by
+  10 % from point to point between 8 and 100 kHz. The same deck swept from
+  100 Hz was smooth, so the noise came from the sparse solver's pivot order,
+  chosen at the 1 Hz start with the 1 GH and 1 F of the DC-only feedback. The
+  bench still starts at 1 Hz, and tb/margin.py voids a run whose phase steps by
+  more than 45 degrees between points. The present circuit's sweeps are
+  smooth.

@@ -100,3 +100,90 @@ the plan raised one more case (S1), kept here in the same form.
        run on the extracted core, at the same limits, corners and samples,
        once the core is drawn.
      - not built yet: the drawn core is on the pending list, with this rule.
+
+Review of the first circuit and of the drawn-core plan
+------------------------------------------------------
+
+The first circuit was read as netlists and waveforms, and its own decks were
+rerun at crossing corners and with the sampling capacitor off (L1 to L3). The
+plan for drawing and extracting the core was then read against the circuit,
+its benches and the sign-off tool's help (D1 to D5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The loop has a resonance at 7 to 12 MHz. With the sampling capacitor
+       attached the 160 kOhm loop gain comes within 1.5 dB of unity at
+       ff_hot. With it off, a full-scale step oscillates at 12 MHz. The OTA
+       alone has right-half-plane poles with 2 pF of load or less.
+     - blocks stability
+     - gm2 above gm3 (M10B takes a fixed share of the output current, M6
+       wider), 3 pF of MIM at OUT, a filter on VBN for the noise that M10B
+       brings (design notes, amplifier).
+     - the project's rows gain_margin (loop bench, both ranges, sampling
+       capacitor attached and off, 14.6 dB or more) and settling_unloaded
+       (step bench, 1.65 us or less), and cancellation at both ends of the
+       load range (ota bench), at the five corners on the schematic; the
+       crossing table.
+   * - L2
+     - Margins too thin to survive layout: cancellation 62.1 degrees,
+       settling 1.57 us at ss_hot.
+     - degrades a margin
+     - Cancellation now reads 67.5 degrees at worst. Settling stays at
+       1.57 us at ss_hot, since the 160 kOhm string's own time constant sets
+       most of it, and the phase margin fell from 72.5 to 61.1 degrees at
+       ff_hot, where the 40 kOhm loop crosses near 5 MHz.
+     - the locked rows, rerun on the extracted core once it is drawn.
+   * - L3
+     - Systematic offset of 1.04 to 1.15 mV at hot corners beside a 1.08 mV
+       sigma.
+     - degrades a margin
+     - R3, R4 and R14 at about 10 kOhm and M6 at 16/8, so X meets A; four
+       recorded attempts in the design notes.
+     - the project's row offset_systematic (transfer bench, within 0.5 mV,
+       -0.38 to +0.42 mV at the five corners on the schematic) and the
+       crossing table.
+   * - D1
+     - The ota bench held bolmon_ota, which stops being a listed cell once
+       the core is drawn.
+     - verification wrong
+     - The ota bench holds bolmon_core with INN on the DC-only feedback,
+       SENSE open and the photodiode's capacitance and shunt at IN, and reads
+       the OTA at the light end (160 kOhm, sampling capacitor off) and the
+       heavy end (40 kOhm, capacitor attached).
+     - cancellation row, two values a corner.
+   * - D2
+     - The analog configuration's bench would hold the bias cells, which that
+       configuration does not list.
+     - blocks the analog configuration
+     - Every deck instantiates the core and the bias cells at its top level
+       and includes the bias netlists itself.
+     - every bench; the analog configuration is not built yet.
+   * - D3
+     - C-only extraction hides wiring shared by the force and sense paths.
+     - verification wrong
+     - Sense wire from its own contact on each string's bottom head. An rc
+       extraction of the drawn feedback network alone found 3.5 Ohm shared at
+       each head, and 13.6 Ohm with the tap moved onto the force wire.
+     - not built yet: the analog configuration and its layout fault are on
+       the pending list.
+   * - D4
+     - tail_headroom probed v(xdut.xcore.xota.cs), which the flat extraction
+       renames away.
+     - blocks a row
+     - The headroom deck instantiates the core at its top and probes
+       v(xcore.xota.cs).
+     - tail_headroom on the schematic now; on the extraction once drawn.
+   * - D5
+     - Fault and test copies built from netlists only would simulate a clean
+       drawn core.
+     - verification wrong
+     - One make target will draw the layout, and every fault build uses it.
+     - not built yet (pending list).

@@ -1,8 +1,11 @@
 * loop: transimpedance loop gain, broken by series injection between SENSE and INN
 
 .include ../spice/bolmon_core.spice
+.include ../build/netlist/bolmon_bias.spice
+.include ../build/netlist/bolmon_biasdist.spice
 
 .param range_sel=0
+.param sampling=1
 .param ifs={5u + 15u*range_sel}
 
 xcore vdd 0 ref in sense inn out rng vbp vbpc vbn vbnc bolmon_core
@@ -23,7 +26,10 @@ ipd in 0 {ifs/2}
 cpd in 0 5p
 rpd in 0 50meg
 
-xcs out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* sampling capacitor, attached (1 mOhm) or left off (1e15 Ohm), and the wire to it
+rcs out cs {1m + (1 - sampling)*1e15}
+xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+cwire out 0 50f
 
 .control
 op
@@ -37,7 +43,7 @@ ac dec 100 0.1 1g
 let gain = -v(out)/v(inn)
 meas ac dc_gain_db find vdb(gain) at=0.1
 
-* the margin is read by tb/margin.py over every unity-gain crossing
+* the margins are read by tb/margin.py
 let tloop = -v(sense)/v(inn)
 let tloop_re = real(tloop)
 let tloop_im = imag(tloop)

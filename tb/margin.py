@@ -15,6 +15,9 @@ PHASE_STEP_DEG = 45.0
 # one left-half-plane zero lifts the phase by at most 90 deg; a larger rise means right-half-plane poles
 PHASE_RISE_DEG = 90.0
 
+# top of the band searched for peaks past the crossover
+PEAK_LIMIT_HZ = 100e6
+
 
 def unity_crossings(frequency, magnitude):
     """Frequencies where the magnitude passes 1, interpolated in log frequency and log magnitude."""
@@ -60,6 +63,30 @@ def margins(frequency, gain):
     return found
 
 
+def gain_margin(frequency, gain, limit=PEAK_LIMIT_HZ):
+    """Distance in dB from unity to the highest loop gain past the last crossover, up to limit.
+
+    The candidates are every local peak of the magnitude, every crossing of the negative real axis and the
+    magnitude at the limit, so a resonance that stays below unity still shows how close it came."""
+    if frequency[-1] < limit:
+        raise MeasureError(f"the sweep stops at {frequency[-1]:g} Hz, below {limit:g} Hz")
+    crossings = unity_crossings(frequency, np.abs(gain))
+    if not crossings:
+        raise MeasureError("the loop gain never crosses unity")
+    start = crossings[-1][0] + 1
+    stop = np.searchsorted(frequency, limit, side="right")
+    part = gain[start:stop]
+    magnitude = np.abs(part)
+    candidates = [np.abs(np.interp(limit, frequency[start:stop + 1], np.abs(gain[start:stop + 1])))]
+    inner = np.arange(1, len(part) - 1)
+    peaks = inner[(magnitude[inner] >= magnitude[inner - 1]) & (magnitude[inner] > magnitude[inner + 1])]
+    candidates += list(magnitude[peaks])
+    for index in np.nonzero((np.sign(part.imag[1:]) != np.sign(part.imag[:-1])) & (part.real[:-1] < 0))[0]:
+        fraction = part.imag[index] / (part.imag[index] - part.imag[index + 1])
+        candidates.append(magnitude[index] + fraction * (magnitude[index + 1] - magnitude[index]))
+    return -20 * np.log10(max(candidates))
+
+
 def worst(frequency, gain):
     """The least margin over the crossings, its frequency, and how many crossings there are."""
     found = margins(frequency, gain)
@@ -68,16 +95,23 @@ def worst(frequency, gain):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path(sys.argv[2])
-    try:
-        frequency, columns = read(folder / sys.argv[1], ["real", "imag"])
-        value, where, count = worst(frequency, columns["real"] + 1j * columns["imag"])
-    except MeasureError as error:
-        print(f"Error: {error}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if len(sys.argv) < 2:
+        print("Error: no loop gain file given")
         return 1
-    print(f"crossings = {count}")
-    print(f"f_cross = {where:.6g}")
-    print(f"pm_deg = {value:.6g}")
+    for name in sys.argv[1:]:
+        try:
+            frequency, columns = read(folder / name, ["real", "imag"])
+            gain = columns["real"] + 1j * columns["imag"]
+            value, where, count = worst(frequency, gain)
+            distance = gain_margin(frequency, gain)
+        except MeasureError as error:
+            print(f"Error: {error}")
+            return 1
+        print(f"crossings = {count}")
+        print(f"f_cross = {where:.6g}")
+        print(f"pm_deg = {value:.6g}")
+        print(f"gain_margin_db = {distance:.6g}")
     return 0
 
 

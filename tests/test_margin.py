@@ -127,3 +127,53 @@ def test_main_fails_on_a_missing_file(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["margin.py", "loop_gain.txt"])
     assert margin.main() == 1
     assert "Error" in capsys.readouterr().out
+
+
+# gain margin past the crossover
+
+def test_gain_margin_of_a_falling_loop_is_read_at_the_limit():
+    gain = two_pole(1e5, 20, 4e6)
+    expected = -20 * np.log10(abs(two_pole(1e5, 20, 4e6, np.array([1e8]))[0]))
+    assert margin.gain_margin(FREQUENCY, gain) == pytest.approx(expected, abs=0.05)
+
+
+def resonant(quality, frequency=FREQUENCY):
+    s = 1j * frequency
+    natural = 20e6
+    return 1e4 / (1 + s / 100) / ((s / natural) ** 2 + s / (quality * natural) + 1)
+
+
+@pytest.mark.parametrize("quality", [5, 10])
+def test_gain_margin_finds_a_resonance(quality):
+    # a peak of about 0.05 Q at 20 MHz: 12 dB for Q = 5, 6 dB for Q = 10
+    dense = np.logspace(7, 7.6, 200001)
+    expected = -20 * np.log10(np.abs(resonant(quality, dense)).max())
+    assert margin.gain_margin(FREQUENCY, resonant(quality)) == pytest.approx(expected, abs=0.1)
+
+
+def test_gain_margin_doubles_with_the_peak():
+    assert margin.gain_margin(FREQUENCY, resonant(5)) - margin.gain_margin(FREQUENCY, resonant(10)) == pytest.approx(6.0, abs=0.3)
+
+
+def test_gain_margin_at_the_negative_real_axis():
+    # three poles at 1 MHz: the phase reaches -180 deg at 1.732 MHz, where the gain is 4/8
+    s = 1j * FREQUENCY
+    gain = 4 / (1 + s / 1e6) ** 3
+    assert margin.gain_margin(FREQUENCY, gain) == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_gain_margin_needs_the_whole_band():
+    short = np.logspace(-1, 7.5, 851)
+    with pytest.raises(MeasureError, match="below"):
+        margin.gain_margin(short, two_pole(1e5, 20, 4e6, short))
+
+
+def test_main_reads_every_file(tmp_path, capsys, monkeypatch):
+    for name, second in (("light.txt", 2e6), ("heavy.txt", 4e6)):
+        gain = two_pole(1e5, 20, second)
+        np.savetxt(tmp_path / name, np.column_stack([FREQUENCY, gain.real, FREQUENCY, gain.imag]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["margin.py", "light.txt", "heavy.txt"])
+    assert margin.main() == 0
+    values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if line.startswith("pm_deg")]
+    assert values == pytest.approx([two_pole_margin(1e5, 20, 2e6)[0], two_pole_margin(1e5, 20, 4e6)[0]], abs=0.2)

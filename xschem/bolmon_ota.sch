@@ -14,7 +14,16 @@ C {devices/ipin.sym} -400 -1150 0 0 {name=p6 lab=VBP}
 C {devices/ipin.sym} -400 -1120 0 0 {name=p7 lab=VBPC}
 C {devices/ipin.sym} -400 -1090 0 0 {name=p8 lab=VBN}
 C {devices/ipin.sym} -400 -1060 0 0 {name=p9 lab=VBNC}
-T {VBN is not used inside: every NMOS here is a signal device and only the cascodes take a bias (VBNC).} -400 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 -600 0 0 {name=RBN L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 -630 0 0 {name=l90 lab=VBN}
+C {devices/lab_pin.sym} 3600 -570 0 0 {name=l91 lab=VBNF}
+C {devices/lab_pin.sym} 3580 -600 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -600 0 0 {name=CBN model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 -630 0 0 {name=l93 lab=VBNF}
+C {devices/lab_pin.sym} 3800 -570 0 0 {name=l94 lab=VSS}
+T {VBN filter, 0.45 MOhm and 3.2 pF (110 kHz): the VBN
+diode's flicker noise would reach OUT through M10B} 3600 -700 0 0 0.2 0.2 {}
+T {VBN biases M10B, the fixed share of the output pull-down.} -400 -1030 0 0 0.2 0.2 {}
 
 T {Tail} 340 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MT L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -28,19 +37,20 @@ the tail keeps 0.15 V at ss_cold, 1.62 V;
 and the loads' input-referred noise power} 480 -930 0 0 0.2 0.2 {}
 
 T {Input pair} 140 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.35 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -680 0 0 {name=l5 lab=CS}
 C {devices/lab_pin.sym} 180 -650 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 220 -620 0 0 {name=l7 lab=A}
 C {devices/lab_pin.sym} 220 -650 0 0 {name=l8 lab=CS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.35 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -680 0 0 {name=l9 lab=CS}
 C {devices/lab_pin.sym} 580 -650 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=X}
 C {devices/lab_pin.sym} 620 -650 0 0 {name=l12 lab=CS}
-T {W L = 70 um2 each for offset, short L for
-gate voltage at ss_cold, weak inversion
-(gm1 about 171 uS at 10 uA), well at CS} 680 -700 0 0 0.2 0.2 {}
+T {W L = 80 um2 each for offset, weak inversion
+(gm1 about 171 uS at 10 uA), well at CS. L = 0.4 is
+the longest that leaves the tail 0.15 V at sf and ss
+cold, 1.62 V; 0.35 cost 5 dB of DC gain at sf_hot} 680 -700 0 0 0.2 0.2 {}
 
 T {First-stage load, low-voltage cascode mirror} 140 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -69,20 +79,20 @@ T {W/L = 4 at 10 uA, as dense as before; L = 1 keeps
 the gate area, and so the pole at A that the
 feed-forward path sees, above the unity-gain
 frequency although R3 lowers the gm at A} 680 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 220 -80 0 0 {name=R3 L=45 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 220 -80 0 0 {name=R3 L=35 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 -110 0 0 {name=l200 lab=S3}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 200 -80 0 0 {name=l202 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 620 -80 0 0 {name=R4 L=45 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 620 -80 0 0 {name=R4 L=35 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -110 0 0 {name=l203 lab=S4}
 C {devices/lab_pin.sym} 620 -50 0 0 {name=l204 lab=VSS}
 C {devices/lab_pin.sym} 600 -80 0 0 {name=l205 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1020 -80 0 0 {name=R14 L=45 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1020 -80 0 0 {name=R14 L=35 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 -110 0 0 {name=l206 lab=S14}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 1000 -80 0 0 {name=l208 lab=VSS}
-T {13 kOhm, 1.41 um wide for matching: 0.13 V at 10 uA
-degenerates M3, M4 and M14 (gm R about 1.5), which cuts
+T {10 kOhm, 1.41 um wide for matching: 0.10 V at 10 uA
+degenerates M3, M4 and M14 (gm R about 1.2), which cuts
 their noise current (flicker most) and the load's share of
 the offset by 2.5; R3 and R4 match better than M3 and M4} 680 -60 0 0 0.2 0.2 {}
 
@@ -129,16 +139,16 @@ C {devices/lab_pin.sym} 2020 -820 0 0 {name=l51 lab=Y}
 C {devices/lab_pin.sym} 2020 -850 0 0 {name=l52 lab=VDD}
 T {eight VBP units and their
 cascodes (20 uA)} 2080 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M6 L=8 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M6 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l53 lab=Y}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l54 lab=X}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l56 lab=VSS}
-T {W/L = 1.5 at 20 uA: Vgs6 equals Vgs3 plus the drop on R3
-(set by an operating-point run at tt), so X sits at the level
-of A and the pair sees equal Vds (no systematic offset);
-gm2 about 115 uS. L = 8 for the stage's gain (ro6 sets
-the resistance at Y)} 2080 -230 0 0 0.2 0.2 {}
+T {W/L = 2 at 20 uA: gm2 of about 140 uS stays above gm3,
+since with gm2 below gm3 the inner Miller loops lose their
+damping as the load falls (they oscillated under 2 pF).
+Vgs6 meets A (Vgs3 plus the drop on R3), so the pair sees
+equal Vds. L = 8 for the stage's gain (ro6 sets Y)} 2080 -230 0 0 0.2 0.2 {}
 
 T {Third stage} 2340 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -1000 0 0 {name=R8 L=47 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -146,30 +156,45 @@ C {devices/lab_pin.sym} 2400 -1030 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 2400 -970 0 0 {name=l58 lab=S8}
 C {devices/lab_pin.sym} 2380 -1000 0 0 {name=l59 lab=VSS}
 T {48 kOhm: degenerates M8 to about 17 uS, so that
-gm3 = 180 uS although M10 carries all of the 60 uA.
-It tracks the bias resistor like the other gm} 2480 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -850 0 0 {name=M8 L=0.25 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+gm3 = 4 x 17 = 70 uS. It tracks the bias resistor
+like the other gm} 2480 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -850 0 0 {name=M8 L=0.25 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -880 0 0 {name=l60 lab=S8}
 C {devices/lab_pin.sym} 2380 -850 0 0 {name=l61 lab=Y}
 C {devices/lab_pin.sym} 2420 -820 0 0 {name=l62 lab=G3}
 C {devices/lab_pin.sym} 2420 -850 0 0 {name=l63 lab=S8}
 T {short, wide, weak inversion and well at its source,
-for the least Vsg (L = 0.25 lowers the threshold): Y sits
-0.22 V or more above M6's Vdsat at every corner
-(0.42 V at ss_cold, 0.60 V at ss_hot)} 2480 -880 0 0 0.2 0.2 {}
+for the least Vsg (L = 0.25 lowers the threshold), so
+that Y leaves M6 in saturation at sf, 1.62 V, 85 C} 2480 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -230 0 0 {name=l64 lab=G3}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l65 lab=G3}
 C {devices/lab_pin.sym} 2420 -170 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=l67 lab=VSS}
-T {diode, 1/10 of M10} 2340 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=M10 L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode, 1/6 of M10} 2340 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=M10 L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -230 0 0 {name=l68 lab=OUT}
 C {devices/lab_pin.sym} 2780 -200 0 0 {name=l69 lab=G3}
 C {devices/lab_pin.sym} 2820 -170 0 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 2820 -200 0 0 {name=l71 lab=VSS}
-T {output pull-down, shares M12's current;
-L = 1 for output resistance (DC gain)} 2880 -230 0 0 0.2 0.2 {}
+T {signal pull-down, 6 x M9; L = 1 for output
+resistance (DC gain)} 2880 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -200 0 0 {name=M10B L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -230 0 0 {name=l76 lab=OUT}
+C {devices/lab_pin.sym} 3180 -200 0 0 {name=l77 lab=VBNF}
+C {devices/lab_pin.sym} 3220 -170 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 3220 -200 0 0 {name=l79 lab=VSS}
+T {fixed pull-down, 8 VBN units (20 uA): takes a third
+of M12's current off M10, so gm3 falls to about 100 uS
+without less feed-forward current. M10 keeps 25 uA or
+more at full scale, when OUT sources 20 uA} 3280 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CLX model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 -480 0 0 {name=l80 lab=OUT}
+C {devices/lab_pin.sym} 3200 -420 0 0 {name=l81 lab=VSS}
+T {3 pF at OUT, so the OTA never sees a light load while
+the next stage's capacitor comes and goes: its load spans
+4 to 7.5 pF with the feedback network, not 1 to 4.5 pF,
+and the feed-forward path's crossover stays low} 3280 -480 0 0 0.2 0.2 {}
 
 T {Compensation} 1240 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
@@ -178,11 +203,9 @@ C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=Y}
 C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
-T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF:
-gm1 = 171 uS and gmf = 3 gm1 give CL / 2,
-2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
-T {Cc2 = CL gm2 gm3 / (gmf - gm1)^2 gives 0.8 pF
-(gm2 115 uS, gm3 180 uS); 1.35 pF is kept, since
-0.8 pF left 61 degrees at tt in the ota bench with
-an earlier M6, too near the 60 of the row at ff.
-Doublets near (gmf - gm1) / CL, 11.8 MHz} 1540 -340 0 0 0.2 0.2 {}
+T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF, inside the
+load range with CLX: gm1 = 171 uS and gmf = 3 gm1 give
+CL / 2, 2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
+T {Cc2 = 1.35 pF: with gm2 = r gm3 the pole pair has
+Q^2 = CL / (r Cc2 (CL/Cc1 + 1 - 1/r)^2), which stays
+under 1 over the whole load range for r of 1.4 or more} 1540 -340 0 0 0.2 0.2 {}

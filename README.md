@@ -26,7 +26,10 @@ headline figure is an untrimmed input offset sigma of 2 mV or less.
 The amplifier is a three-stage reversed nested Miller OTA with one feed-forward
 stage, sized for double pole-zero cancellation, so that the transimpedance loop
 sees a single-pole amplifier out to its crossover. Its output stage reuses the
-feed-forward device's current. The feedback strings are 20 equal res_high_po
+feed-forward device's current, and a fixed pull-down on a filtered bias takes a
+share of that current so that the second stage's gm stays above the third's.
+OUT carries 3 pF of MIM on chip, so the OTA's load stays between 4 and 7.5 pF
+while the next stage's sampling capacitor comes and goes. The feedback strings are 20 equal res_high_po
 units in one interdigitated row, and the range switches sit at the summing end
 of the strings in Kelvin pairs: the force gate carries the photocurrent into IN,
 and the sense gate joins the string's bottom to the OTA's inverting gate without
@@ -46,37 +49,45 @@ the band where the loop's noise gain is high.
 
 ## Results
 
-The figures below come from `signoff sim signoff/bolmon.toml BENCH --corner
-CORNER`, one run of each bench at each of the five corners of the
-specification on 2026-12-24, with the mismatch rows from the transfer bench's
-40 fixed-seed samples at tt. They are from the schematic of every block (xschem
-netlists with the kit's junction areas and estimated wire loads; no layout is
-drawn yet). `signoff run signoff/bolmon.toml` in CI makes the same runs and ends
-in SIGNOFF OPEN: every row is met except the Verilog-A model's agreement, which
-is not built yet (see signoff/pending).
+The figures below come from one `make signoff` run on 2026-12-24 (`signoff run
+signoff/bolmon.toml`): every bench at the five corners of the specification,
+with the mismatch rows from the transfer bench's 40 fixed-seed samples at tt.
+Every figure is from the schematic of every block (xschem netlists with the
+kit's junction areas and estimated wire loads), and noise is an estimate from
+.noise. No layout is extracted yet. The run ends in SIGNOFF OPEN: every row is
+met except the Verilog-A model's agreement, which is not built yet (see
+signoff/pending).
 
 | Row | Limit | Worst | Where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 1.0847 mV | tt, sigma of 40 samples |  | met on the schematic |
-| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4.00004 | ss_hot and ff_hot | 4.00003 to 4.00004 | met on the schematic |
-| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 3.9937 | tt sample 16 | 3.9937 to 4.0063 | met on the schematic |
-| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.10 dB | ss_hot range_sel=0 | 102.10 to 108.27 dB | met on the schematic |
-| Phase margin of the transimpedance loop | at least 55 deg | 72.545 deg | ff_hot range_sel=0 | 72.545 to 86.562 deg | met on the schematic |
-| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 62.111 deg | ff_cold | 62.111 to 70.205 deg | met on the schematic |
-| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5669 us | ss_hot range_sel=0 | 0.5656 to 1.5669 us | met on the schematic |
-| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 110.79 uV | ss_hot | 65.991 to 110.79 uV | met on the schematic |
-| Supply current with no input current | at most 160 uA | 146.09 uA | tt | 144.97 to 146.09 uA | met on the schematic |
-| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87032 V | ss_hot | 0.73355 to 0.87032 V | met on the schematic |
-| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0011419 % | tt |  | met on the schematic |
+| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 1.5665 mV | tt, sigma of 40 samples |  | met on the schematic |
+| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4 | ss_hot |  | met on the schematic |
+| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 3.9935 | tt sample 7 | 3.9935 to 4.0048 | met on the schematic |
+| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.47 dB | ff_hot range_sel=0 | 102.47 to 107.37 dB | met on the schematic |
+| Phase margin of the transimpedance loop | at least 55 deg | 60.598 deg | ff_hot range_sel=1 | 60.598 to 66.923 deg | met on the schematic |
+| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 66.522 deg | ff_cold | 66.522 to 83.721 deg | met on the schematic |
+| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5496 us | ss_hot range_sel=0 | 0.57884 to 1.5496 us | met on the schematic |
+| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 122.66 uV | ss_hot | 71.028 to 122.66 uV | met on the schematic |
+| Supply current with no input current | at most 160 uA | 147.06 uA | tt | 145.91 to 147.06 uA | met on the schematic |
+| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87005 V | ss_hot | 0.73355 to 0.87005 V | met on the schematic |
+| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0012969 % | tt |  | met on the schematic |
 | Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99999 | ss_hot | 0.99999 to 1 | met on the schematic |
-| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | | | | not measured |
-| Open-loop DC gain, stretch | at least 110 dB | 102.10 dB | ss_hot range_sel=0 | 102.10 to 108.27 dB | missed on the schematic (stretch) |
-| Input offset sigma, stretch | at most 1.5 mV | 1.0847 mV | tt, sigma of 40 samples |  | met on the schematic (stretch) |
-| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.22419 V | ss_cold | 0.22419 to 0.86766 V | met on the schematic |
+| Settling time of the Verilog-A model against the transistor circuit | at most 15 % |  |  |  | not measured |
+| Open-loop DC gain, stretch | at least 110 dB | 102.47 dB | ff_hot range_sel=0 | 102.47 to 107.37 dB | missed on the schematic (stretch) |
+| Input offset sigma, stretch | at most 1.5 mV | 1.5665 mV | tt, sigma of 40 samples |  | missed on the schematic (stretch) |
+| Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 13.828 dB | ss_hot range_sel=0 sampling=1 | 13.828 to 23.003 dB | met on the schematic |
+| Settling to 0.1 % of full scale after a full-scale current step, sampling capacitor off | at most 2 us | 1.6254 us | ss_hot range_sel=0 sampling=0 | 0.56021 to 1.6254 us | met on the schematic |
+| Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5, at most 0.5 mV | 0.33571 mV | ff_hot | -0.29286 to 0.33571 mV | met on the schematic |
+| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.20789 V | ss_cold | 0.20789 to 0.84315 V | met on the schematic |
+
+The last four rows are the project's own. The same benches at eleven crossing
+corners outside CI (`make crossings`, schematic) meet every row; their figures
+are in doc/crossings.rst.
 
 The plots in doc/ (loop_gain.png, step.png, transfer.png, noise.png) are
 generated by doc/plots.py from the typical-corner runs that `make benches`
-leaves in build/; they show the schematic at tt.
+leaves in build/; they show the schematic at tt of the first circuit and are
+not yet redrawn for the present sizing.
 
 ## Sign-off
 
@@ -96,6 +107,9 @@ that `make` leaves in build/.
 
 `make test` runs the measurement scripts' tests, then `signoff run` on each
 configuration in signoff/, and prints signoff/pending.
+
+`make crossings` runs the benches once at the crossing corners of
+tb/crossings.toml (outside CI) and writes doc/crossings.rst, failures too.
 
 The benches are plain ngspice decks in tb/, and the measurement scripts beside
 them need Python with numpy (pytest and scipy for the tests). doc/design_review.rst keeps
