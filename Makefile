@@ -4,13 +4,15 @@ CELLS := bolmon_ota bolmon_fbnet bolmon_bias bolmon_biasdist
 BENCHES := transfer loop ota step noise startup
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/bolmon_core.spice
+LAYOUT := build/layout/bolmon_core.gds
 
 space := $(subst ,, )
 
-.PHONY: all netlists fbnet benches crossings test pytest signoff pending clean
+.PHONY: all netlists layout kelvin fbnet benches crossings test pytest signoff pending clean
 
-all: netlists benches
+all: netlists layout benches
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,26 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# the drawn core's schematic, for LVS: the core and the two cells that it holds
+build/netlist/bolmon_core.spice: spice/bolmon_core.spice build/netlist/bolmon_ota.spice build/netlist/bolmon_fbnet.spice
+	cat $^ | grep -v '^\.end$$' > $@
+
+# the core's layout, drawn by its script with the kit's device generators
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/bolmon_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
+	@grep -q '^drawn bolmon_core' $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
+
+# wiring shared by the photocurrent and the sense taps, from the core's rc extraction
+kelvin: netlists layout
+	signoff extract signoff/bolmon_core.toml
+	python3 tb/kelvin.py build/extracted/bolmon_core.spice
+
+doc/layout.png: $(LAYOUT) doc/layout_plot.py
+	$(PYTHON_EXE) doc/layout_plot.py $< $@
 
 # the feedback array is typed out by its script
 fbnet: build/gen/bolmon_fbnet.sch
@@ -29,25 +51,25 @@ build/gen/bolmon_fbnet.sch: xschem/bolmon_fbnet.py
 	python3 $< > $@
 
 # main benches at the typical corner, with the table of their rows; a missed row fails after the table
-benches: netlists
+benches: netlists layout
 	@status=0; signoff sim signoff/bolmon.toml $(BENCHES) --corner tt || status=$$?; \
 	cat build/signoff/bolmon.sim.$(subst $(space),+,$(BENCHES))/spec/table.md; exit $$status
 
 # the benches at the crossing corners of tb/crossings.toml, three calls at a time, then their table
 # A missed or void row fails the target once the table is written.
-crossings: netlists
+crossings: netlists layout
 	@rm -rf build/signoff/crossings && mkdir -p build/signoff/crossings
 	@date '+%Y-%m-%d' > build/signoff/crossings/date
 	python3 tb/crossings.py jobs tb/crossings.toml build/signoff/crossings | \
 	  xargs -P 3 -L 1 sh -c 'mkdir -p $$0 && signoff sim "$$@" > $$0/sim.log 2>&1; echo $$? > $$0/status'
 	python3 tb/crossings.py table tb/crossings.toml build/signoff/crossings doc/crossings.rst
 
-test: pytest signoff pending
+test: pytest kelvin signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists build/gen/bolmon_fbnet.sch
+signoff: netlists layout build/gen/bolmon_fbnet.sch
 	@set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

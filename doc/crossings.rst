@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The crossing corners of tb/crossings.toml were simulated on 2026-12-24 by ``make crossings``, which calls ``signoff sim tb/crossings.toml BENCH --corner CORNER`` once for each bench and corner, with ``--at range_sel=0,1 --at sampling=0,1`` for loop and step and ``--samples 0`` for transfer. Every figure comes from the schematic netlists. A figure is judged against the specification's rows and the project's own, except for offset_sigma, gain_ratio_mismatch, supply_current, function_typ, dc_gain_stretch, offset_sigma_stretch, which hold at the typical corner only, need mismatch samples or are stretch rows.
+The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make crossings``, which calls ``signoff sim tb/crossings.toml BENCH --corner CORNER`` once for each bench and corner, with ``--at range_sel=0,1 --at sampling=0,1`` for loop and step and ``--samples 0`` for transfer. signoff sim reports bolmon_bias, bolmon_biasdist as simulated from their schematics, and every other cell from its extracted layout. A figure is judged against the specification's rows and the project's own, except for offset_sigma, gain_ratio_mismatch, supply_current, function_typ, dc_gain_stretch, offset_sigma_stretch, which hold at the typical corner only, need mismatch samples or are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -14,332 +14,332 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-24 by ``make
      - Status
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.9673, out_dc = 0.79962, crossings = 1, f_cross = 6.4485e+06 to 1.2307e+07, pm_deg = 73.989, gain_margin_db = 14.158 to 18.18
+     - iref_ua = 3.9673, out_dc = 0.79963, crossings = 1, f_cross = 6.1352e+06 to 1.145e+07, pm_deg = 72.608, gain_margin_db = 13.833 to 17.896
      - pm_deg at least 60 deg
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.9673, dc_gain_db = 108.89 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7358e+06 to 3.9429e+06, pm_deg = 66.992 (range_sel=1 sampling=1), gain_margin_db = 19.264 (range_sel=0 sampling=1)
+     - iref_ua = 3.9673, dc_gain_db = 108.89 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6831e+06 to 3.7679e+06, pm_deg = 64.439 (range_sel=1 sampling=1), gain_margin_db = 23.129 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - step
-     - iref_ua = 3.9673, settle_rise_us = 1.0597 to 1.189, settle_fall_us = 1.0527 to 1.2067, settle_us = 1.2067 (range_sel=0 sampling=0)
+     - iref_ua = 3.9673, settle_rise_us = 1.1213 to 1.2379, settle_fall_us = 1.1158 to 1.2561, settle_us = 1.2561 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - transfer
-     - vos_mv = -0.38246, gain_ratio = 4, gain_error_pct = 10.197, step_ratio_min = 1, rt_high_kohm = 176.31, rt_low_kohm = 44.078, iref_ua = 3.9673
+     - vos_mv = -0.36817, gain_ratio = 4, gain_error_pct = 10.197, step_ratio_min = 1, rt_high_kohm = 176.31, rt_low_kohm = 44.078, iref_ua = 3.9673
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - startup
-     - idd_a = -0.00011861 to -0.00011479, out_v = 0.84182, iref_a = 3.9673e-06, idd_ua = 114.79 to 118.61, iref_ua = 3.9673
+     - idd_a = -0.00011745 to -0.00011357, out_v = 0.84183, iref_a = 3.9673e-06, idd_ua = 113.57 to 117.45, iref_ua = 3.9673
      - out_v 0.7 to 0.9 V
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - headroom
-     - tail_vds = 0.5637, iref_ua = 3.9673
+     - tail_vds = 0.56366, iref_ua = 3.9673
      - tail_vds at least 0.15 V
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - ota
-     - iref_ua = 6.3326, out_dc = 0.80041, crossings = 1, f_cross = 8.3778e+06 to 1.6931e+07, pm_deg = 71.853, gain_margin_db = 12.287 to 15.429
+     - iref_ua = 6.3326, out_dc = 0.8004, crossings = 1, f_cross = 8.1639e+06 to 1.5947e+07, pm_deg = 70.1, gain_margin_db = 12.076 to 15.033
      - pm_deg at least 60 deg
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - loop
-     - iref_ua = 6.3326, dc_gain_db = 97.493 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.216e+06 to 4.7961e+06, pm_deg = 60.109 (range_sel=1 sampling=1), gain_margin_db = 16.246 (range_sel=0 sampling=1)
+     - iref_ua = 6.3326, dc_gain_db = 97.099 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.1739e+06 to 4.6643e+06, pm_deg = 57.949 (range_sel=1 sampling=1), gain_margin_db = 20.79 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - step
-     - iref_ua = 6.3326, settle_rise_us = 0.59469 to 1.077, settle_fall_us = 0.57896 to 1.1031, settle_us = 1.1031 (range_sel=0 sampling=0)
+     - iref_ua = 6.3326, settle_rise_us = 0.65079 to 1.0923, settle_fall_us = 0.63755 to 1.122, settle_us = 1.122 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - transfer
-     - vos_mv = 0.41495, gain_ratio = 4, gain_error_pct = 11.579, step_ratio_min = 0.99997, rt_high_kohm = 141.48, rt_low_kohm = 35.368, iref_ua = 6.3326
+     - vos_mv = 0.4037, gain_ratio = 4, gain_error_pct = 11.579, step_ratio_min = 0.99996, rt_high_kohm = 141.48, rt_low_kohm = 35.368, iref_ua = 6.3326
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - startup
-     - idd_a = -0.00018418 to -0.00018395, out_v = 0.75524, iref_a = 6.3326e-06, idd_ua = 183.95 to 184.18, iref_ua = 6.3326
+     - idd_a = -0.00018628 to -0.00018604, out_v = 0.75523, iref_a = 6.3326e-06, idd_ua = 186.04 to 186.28, iref_ua = 6.3326
      - out_v 0.7 to 0.9 V
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - headroom
-     - tail_vds = 0.48703, iref_ua = 6.3326
+     - tail_vds = 0.48686, iref_ua = 6.3326
      - tail_vds at least 0.15 V
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - ota
-     - iref_ua = 5.2459, out_dc = 0.79992, crossings = 1, f_cross = 1.3873e+07 to 2.2199e+07, pm_deg = 63.03, gain_margin_db = 10.616 to 14
+     - iref_ua = 5.2459, out_dc = 0.79993, crossings = 1, f_cross = 1.3002e+07 to 2.0353e+07, pm_deg = 61.636, gain_margin_db = 10.437 to 13.63
      - pm_deg at least 60 deg
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - loop
-     - iref_ua = 5.2459, dc_gain_db = 103.43 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.4352e+06 to 5.4533e+06, pm_deg = 63.316 (range_sel=1 sampling=1), gain_margin_db = 15.5 (range_sel=0 sampling=1)
+     - iref_ua = 5.2459, dc_gain_db = 103.51 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.3637e+06 to 5.2245e+06, pm_deg = 60.085 (range_sel=1 sampling=1), gain_margin_db = 19.817 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - step
-     - iref_ua = 5.2459, settle_rise_us = 0.5553 to 0.98698, settle_fall_us = 0.53662 to 1.0093, settle_us = 1.0093 (range_sel=0 sampling=0)
+     - iref_ua = 5.2459, settle_rise_us = 0.60384 to 1.0031, settle_fall_us = 0.58826 to 1.0285, settle_us = 1.0285 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - transfer
-     - vos_mv = -0.084755, gain_ratio = 4, gain_error_pct = 17.465, step_ratio_min = 0.99999, rt_high_kohm = 132.06, rt_low_kohm = 33.014, iref_ua = 5.2459
+     - vos_mv = -0.072185, gain_ratio = 4, gain_error_pct = 17.465, step_ratio_min = 0.99999, rt_high_kohm = 132.06, rt_low_kohm = 33.014, iref_ua = 5.2459
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - startup
-     - idd_a = -0.00014771 to -0.0001476, out_v = 0.73112, iref_a = 5.2459e-06, idd_ua = 147.6 to 147.71, iref_ua = 5.2459
+     - idd_a = -0.00014647 to -0.00014635, out_v = 0.73113, iref_a = 5.2459e-06, idd_ua = 146.35 to 146.47, iref_ua = 5.2459
      - out_v 0.7 to 0.9 V
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - headroom
-     - tail_vds = 0.19189, iref_ua = 5.2459
+     - tail_vds = 0.1918, iref_ua = 5.2459
      - tail_vds at least 0.15 V
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - ota
-     - iref_ua = 6.7781, out_dc = 0.80043, crossings = 1, f_cross = 1.0536e+07 to 1.8969e+07, pm_deg = 69.875, gain_margin_db = 11.381 to 14.686
+     - iref_ua = 6.7781, out_dc = 0.80044, crossings = 1, f_cross = 9.8755e+06 to 1.7335e+07, pm_deg = 68.696, gain_margin_db = 11.267 to 14.357
      - pm_deg at least 60 deg
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - loop
-     - iref_ua = 6.7781, dc_gain_db = 97.695 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.3365e+06 to 5.0636e+06, pm_deg = 59.29 (range_sel=1 sampling=1), gain_margin_db = 13.744 (range_sel=0 sampling=1)
+     - iref_ua = 6.7781, dc_gain_db = 97.811 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.2767e+06 to 4.8645e+06, pm_deg = 56.006 (range_sel=1 sampling=1), gain_margin_db = 19.071 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - step
-     - iref_ua = 6.7781, settle_rise_us = 0.60791 to 1.0374, settle_fall_us = 0.59093 to 1.0656, settle_us = 1.0656 (range_sel=0 sampling=0)
+     - iref_ua = 6.7781, settle_rise_us = 0.65988 to 1.0488, settle_fall_us = 0.64521 to 1.0814, settle_us = 1.0814 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - transfer
-     - vos_mv = 0.4271, gain_ratio = 4, gain_error_pct = 12.259, step_ratio_min = 0.99996, rt_high_kohm = 140.39, rt_low_kohm = 35.096, iref_ua = 6.7781
+     - vos_mv = 0.44283, gain_ratio = 4, gain_error_pct = 12.259, step_ratio_min = 0.99996, rt_high_kohm = 140.39, rt_low_kohm = 35.096, iref_ua = 6.7781
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - startup
-     - idd_a = -0.00019044 to -0.0001903, out_v = 0.75253, iref_a = 6.7781e-06, idd_ua = 190.3 to 190.44, iref_ua = 6.7781
+     - idd_a = -0.0001893 to -0.00018916, out_v = 0.75254, iref_a = 6.7781e-06, idd_ua = 189.16 to 189.3, iref_ua = 6.7781
      - out_v 0.7 to 0.9 V
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - headroom
-     - tail_vds = 0.44651, iref_ua = 6.7781
+     - tail_vds = 0.44638, iref_ua = 6.7781
      - tail_vds at least 0.15 V
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.6751, out_dc = 0.79957, crossings = 1, f_cross = 6.3333e+06 to 1.1823e+07, pm_deg = 73.945, gain_margin_db = 14.167 to 18.575
+     - iref_ua = 3.6751, out_dc = 0.79955, crossings = 1, f_cross = 6.2467e+06 to 1.1411e+07, pm_deg = 72.1, gain_margin_db = 13.659 to 18.015
      - pm_deg at least 60 deg
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.6751, dc_gain_db = 106.45 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6359e+06 to 3.7681e+06, pm_deg = 67.419 (range_sel=0 sampling=1), gain_margin_db = 20.878 (range_sel=0 sampling=1)
+     - iref_ua = 3.6751, dc_gain_db = 106.33 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6117e+06 to 3.6964e+06, pm_deg = 66.104 (range_sel=0 sampling=1), gain_margin_db = 23.459 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - step
-     - iref_ua = 3.6751, settle_rise_us = 1.0441 to 1.5129, settle_fall_us = 1.0358 to 1.555, settle_us = 1.555 (range_sel=0 sampling=0)
+     - iref_ua = 3.6751, settle_rise_us = 1.1137 to 1.2609, settle_fall_us = 1.1064 to 1.2854, settle_us = 1.2854 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - transfer
-     - vos_mv = -0.43487, gain_ratio = 4, gain_error_pct = 11.05, step_ratio_min = 1, rt_high_kohm = 177.68, rt_low_kohm = 44.42, iref_ua = 3.6751
+     - vos_mv = -0.44982, gain_ratio = 4, gain_error_pct = 11.051, step_ratio_min = 1, rt_high_kohm = 177.68, rt_low_kohm = 44.42, iref_ua = 3.6751
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - startup
-     - idd_a = -0.00011474 to -0.00010939, out_v = 0.84519, iref_a = 3.6751e-06, idd_ua = 109.39 to 114.74, iref_ua = 3.6751
+     - idd_a = -0.00011655 to -0.00011098, out_v = 0.84517, iref_a = 3.6751e-06, idd_ua = 110.98 to 116.56, iref_ua = 3.6751
      - out_v 0.7 to 0.9 V
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - headroom
-     - tail_vds = 0.60115, iref_ua = 3.6751
+     - tail_vds = 0.60097, iref_ua = 3.6751
      - tail_vds at least 0.15 V
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - ota
-     - iref_ua = 4.6896, out_dc = 0.79982, crossings = 1, f_cross = 5.6551e+06 to 1.0915e+07, pm_deg = 75.046, gain_margin_db = 14.857 to 19.113
+     - iref_ua = 4.6896, out_dc = 0.7998, crossings = 1, f_cross = 5.5571e+06 to 1.0474e+07, pm_deg = 73.248, gain_margin_db = 14.363 to 18.62
      - pm_deg at least 60 deg
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - loop
-     - iref_ua = 4.6896, dc_gain_db = 104.1 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.5624e+06 to 3.4863e+06, pm_deg = 65.812 (range_sel=1 sampling=1), gain_margin_db = 18.979 (range_sel=0 sampling=1)
+     - iref_ua = 4.6896, dc_gain_db = 103.96 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.5355e+06 to 3.4064e+06, pm_deg = 64.192 (range_sel=1 sampling=1), gain_margin_db = 23.61 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - step
-     - iref_ua = 4.6896, settle_rise_us = 1.1401 to 1.5348, settle_fall_us = 1.1309 to 1.6122, settle_us = 1.6122 (range_sel=0 sampling=0)
+     - iref_ua = 4.6896, settle_rise_us = 1.2116 to 1.3359, settle_fall_us = 1.2034 to 1.3621, settle_us = 1.3621 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - transfer
-     - vos_mv = -0.18641, gain_ratio = 4, gain_error_pct = 18.061, step_ratio_min = 1, rt_high_kohm = 188.9, rt_low_kohm = 47.224, iref_ua = 4.6896
+     - vos_mv = -0.20294, gain_ratio = 4, gain_error_pct = 18.061, step_ratio_min = 1, rt_high_kohm = 188.9, rt_low_kohm = 47.224, iref_ua = 4.6896
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - startup
-     - idd_a = -0.00014244 to -0.00013692, out_v = 0.87357, iref_a = 4.6896e-06, idd_ua = 136.92 to 142.44, iref_ua = 4.6896
+     - idd_a = -0.00014414 to -0.00013845, out_v = 0.87355, iref_a = 4.6896e-06, idd_ua = 138.45 to 144.13, iref_ua = 4.6896
      - out_v 0.7 to 0.9 V
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - headroom
-     - tail_vds = 0.8657, iref_ua = 4.6896
+     - tail_vds = 0.86553, iref_ua = 4.6896
      - tail_vds at least 0.15 V
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.4605, out_dc = 0.79966, crossings = 1, f_cross = 6.1742e+06 to 1.1039e+07, pm_deg = 78.962, gain_margin_db = 3.2432 to 16.667
+     - iref_ua = 3.4605, out_dc = 0.79964, crossings = 1, f_cross = 6.0989e+06 to 1.062e+07, pm_deg = 77.172, gain_margin_db = 12.942 to 16.084
      - pm_deg at least 60 deg
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.4605, dc_gain_db = 104.3 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.5172e+06 to 3.3961e+06, pm_deg = 65.631 (range_sel=0 sampling=1), gain_margin_db = 17.848 (range_sel=0 sampling=1)
+     - iref_ua = 3.4605, dc_gain_db = 104.09 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.4956e+06 to 3.3335e+06, pm_deg = 64.369 (range_sel=0 sampling=1), gain_margin_db = 23.147 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - step
-     - iref_ua = 3.4605, settle_rise_us = 1.0071 to 1.6502, settle_fall_us = 0.99479 to 1.6813, settle_us = 1.6813 (range_sel=0 sampling=0)
+     - iref_ua = 3.4605, settle_rise_us = 1.0811 to 1.6488, settle_fall_us = 1.071 to 1.6813, settle_us = 1.6813 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - transfer
-     - vos_mv = -0.34497, gain_ratio = 4, gain_error_pct = 11.05, step_ratio_min = 0.99999, rt_high_kohm = 177.68, rt_low_kohm = 44.419, iref_ua = 3.4605
+     - vos_mv = -0.35876, gain_ratio = 4, gain_error_pct = 11.05, step_ratio_min = 0.99999, rt_high_kohm = 177.68, rt_low_kohm = 44.42, iref_ua = 3.4605
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - startup
-     - idd_a = -0.00010402 to -9.8765e-05, out_v = 0.84528, iref_a = 3.4605e-06, idd_ua = 98.765 to 104.02, iref_ua = 3.4605
+     - idd_a = -0.00010567 to -0.00010021, out_v = 0.84526, iref_a = 3.4605e-06, idd_ua = 100.2 to 105.67, iref_ua = 3.4605
      - out_v 0.7 to 0.9 V
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - headroom
-     - tail_vds = 0.24526, iref_ua = 3.4605
+     - tail_vds = 0.24508, iref_ua = 3.4605
      - tail_vds at least 0.15 V
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - ota
-     - iref_ua = 4.0205, out_dc = 0.79982, crossings = 1, f_cross = 8.8072e+06 to 1.5427e+07, pm_deg = 73.552, gain_margin_db = 11.911 to 15.178
+     - iref_ua = 4.0205, out_dc = 0.79982, crossings = 1, f_cross = 7.6913e+06 to 1.3468e+07, pm_deg = 73.347, gain_margin_db = 12.043 to 15.131
      - pm_deg at least 60 deg
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - loop
-     - iref_ua = 4.0205, dc_gain_db = 98.495 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.9087e+06 to 4.3421e+06, pm_deg = 65.564 (range_sel=0 sampling=1), gain_margin_db = 17.241 (range_sel=0 sampling=1)
+     - iref_ua = 4.0205, dc_gain_db = 102.4 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8207e+06 to 4.0176e+06, pm_deg = 62.301 (range_sel=1 sampling=1), gain_margin_db = 22.332 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - step
-     - iref_ua = 4.0205, settle_rise_us = 0.77114 to 1.2883, settle_fall_us = 0.74871 to 1.3273, settle_us = 1.3273 (range_sel=0 sampling=0)
+     - iref_ua = 4.0205, settle_rise_us = 0.82111 to 1.3223, settle_fall_us = 0.80544 to 1.3563, settle_us = 1.3563 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - transfer
-     - vos_mv = -0.17255, gain_ratio = 4, gain_error_pct = 2.8208, step_ratio_min = 0.99993, rt_high_kohm = 155.49, rt_low_kohm = 38.872, iref_ua = 4.0205
+     - vos_mv = -0.17859, gain_ratio = 4, gain_error_pct = 2.8201, step_ratio_min = 0.99998, rt_high_kohm = 155.49, rt_low_kohm = 38.872, iref_ua = 4.0205
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - startup
-     - idd_a = -0.00012554 to -0.00012436, out_v = 0.78979, iref_a = 4.0205e-06, idd_ua = 124.36 to 125.54, iref_ua = 4.0205
+     - idd_a = -0.00011927 to -0.0001181, out_v = 0.78979, iref_a = 4.0205e-06, idd_ua = 118.1 to 119.28, iref_ua = 4.0205
      - out_v 0.7 to 0.9 V
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - headroom
-     - tail_vds = 0.1679, iref_ua = 4.0205
+     - tail_vds = 0.16806, iref_ua = 4.0205
      - tail_vds at least 0.15 V
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - ota
-     - iref_ua = 5.2411, out_dc = 0.80016, crossings = 1, f_cross = 6.7562e+06 to 1.3399e+07, pm_deg = 74.582, gain_margin_db = 13.068 to 16.257
+     - iref_ua = 5.2411, out_dc = 0.80015, crossings = 1, f_cross = 6.1329e+06 to 1.1935e+07, pm_deg = 73.742, gain_margin_db = 13.143 to 16.149
      - pm_deg at least 60 deg
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - loop
-     - iref_ua = 5.2411, dc_gain_db = 96.6 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8528e+06 to 4.0468e+06, pm_deg = 62.417 (range_sel=1 sampling=1), gain_margin_db = 15.565 (range_sel=0 sampling=1)
+     - iref_ua = 5.2411, dc_gain_db = 99.547 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7865e+06 to 3.8118e+06, pm_deg = 58.51 (range_sel=1 sampling=1), gain_margin_db = 21.62 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - step
-     - iref_ua = 5.2411, settle_rise_us = 0.84961 to 1.3345, settle_fall_us = 0.83512 to 1.3694, settle_us = 1.3694 (range_sel=0 sampling=0)
+     - iref_ua = 5.2411, settle_rise_us = 0.90765 to 1.3501, settle_fall_us = 0.89624 to 1.3832, settle_us = 1.3832 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - transfer
-     - vos_mv = 0.16201, gain_ratio = 4, gain_error_pct = 3.3133, step_ratio_min = 0.99993, rt_high_kohm = 165.3, rt_low_kohm = 41.325, iref_ua = 5.2411
+     - vos_mv = 0.14596, gain_ratio = 4, gain_error_pct = 3.3141, step_ratio_min = 0.99997, rt_high_kohm = 165.3, rt_low_kohm = 41.325, iref_ua = 5.2411
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - startup
-     - idd_a = -0.00015954 to -0.00015821, out_v = 0.81474, iref_a = 5.2411e-06, idd_ua = 158.21 to 159.54, iref_ua = 5.2411
+     - idd_a = -0.00015386 to -0.00015254, out_v = 0.81473, iref_a = 5.2411e-06, idd_ua = 152.54 to 153.86, iref_ua = 5.2411
      - out_v 0.7 to 0.9 V
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - headroom
-     - tail_vds = 0.42784, iref_ua = 5.2411
+     - tail_vds = 0.42791, iref_ua = 5.2411
      - tail_vds at least 0.15 V
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - ota
-     - iref_ua = 4.336, out_dc = 0.79974, crossings = 1, f_cross = 9.5702e+06 to 1.5669e+07, pm_deg = 70.302, gain_margin_db = 12.269 to 15.697
+     - iref_ua = 4.336, out_dc = 0.79974, crossings = 1, f_cross = 9.9472e+06 to 1.5662e+07, pm_deg = 67.389, gain_margin_db = 11.544 to 14.796
      - pm_deg at least 60 deg
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - loop
-     - iref_ua = 4.336, dc_gain_db = 106.55 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8504e+06 to 4.0898e+06, pm_deg = 64.313 (range_sel=1 sampling=1), gain_margin_db = 15.795 (range_sel=0 sampling=1)
+     - iref_ua = 4.336, dc_gain_db = 105.37 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8564e+06 to 4.1447e+06, pm_deg = 63.795 (range_sel=1 sampling=1), gain_margin_db = 21.028 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - step
-     - iref_ua = 4.336, settle_rise_us = 0.75767 to 1.3178, settle_fall_us = 0.7405 to 1.3434, settle_us = 1.3434 (range_sel=0 sampling=0)
+     - iref_ua = 4.336, settle_rise_us = 0.83024 to 1.3068, settle_fall_us = 0.81383 to 1.3391, settle_us = 1.3391 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - transfer
-     - vos_mv = -0.26321, gain_ratio = 4, gain_error_pct = 2.8201, step_ratio_min = 1, rt_high_kohm = 155.49, rt_low_kohm = 38.872, iref_ua = 4.336
+     - vos_mv = -0.26055, gain_ratio = 4, gain_error_pct = 2.82, step_ratio_min = 0.99999, rt_high_kohm = 155.49, rt_low_kohm = 38.872, iref_ua = 4.336
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - startup
-     - idd_a = -0.0001174 to -0.00011635, out_v = 0.78971, iref_a = 4.336e-06, idd_ua = 116.35 to 117.4, iref_ua = 4.336
+     - idd_a = -0.00012426 to -0.00012312, out_v = 0.78971, iref_a = 4.336e-06, idd_ua = 123.12 to 124.26, iref_ua = 4.336
      - out_v 0.7 to 0.9 V
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - headroom
-     - tail_vds = 0.27097, iref_ua = 4.336
+     - tail_vds = 0.27057, iref_ua = 4.336
      - tail_vds at least 0.15 V
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - ota
-     - iref_ua = 5.5586, out_dc = 0.80009, crossings = 1, f_cross = 6.8314e+06 to 1.3209e+07, pm_deg = 76.514, gain_margin_db = 13.039 to 16.343
+     - iref_ua = 5.5586, out_dc = 0.80011, crossings = 1, f_cross = 7.0974e+06 to 1.3021e+07, pm_deg = 74.08, gain_margin_db = 12.518 to 15.626
      - pm_deg at least 60 deg
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - loop
-     - iref_ua = 5.5586, dc_gain_db = 101.77 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7954e+06 to 3.8824e+06, pm_deg = 61.784 (range_sel=1 sampling=1), gain_margin_db = 14.142 (range_sel=0 sampling=1)
+     - iref_ua = 5.5586, dc_gain_db = 100.46 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7828e+06 to 3.8624e+06, pm_deg = 60.928 (range_sel=1 sampling=1), gain_margin_db = 20.427 (range_sel=1 sampling=0)
      - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - step
-     - iref_ua = 5.5586, settle_rise_us = 0.83841 to 1.3751, settle_fall_us = 0.82342 to 1.4017, settle_us = 1.4017 (range_sel=0 sampling=0)
+     - iref_ua = 5.5586, settle_rise_us = 0.90515 to 1.3695, settle_fall_us = 0.89188 to 1.4018, settle_us = 1.4018 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - transfer
-     - vos_mv = 0.086156, gain_ratio = 4, gain_error_pct = 3.314, step_ratio_min = 0.99999, rt_high_kohm = 165.3, rt_low_kohm = 41.325, iref_ua = 5.5586
+     - vos_mv = 0.1051, gain_ratio = 4, gain_error_pct = 3.314, step_ratio_min = 0.99999, rt_high_kohm = 165.3, rt_low_kohm = 41.325, iref_ua = 5.5586
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - startup
-     - idd_a = -0.00015193 to -0.00015076, out_v = 0.81467, iref_a = 5.5586e-06, idd_ua = 150.76 to 151.93, iref_ua = 5.5586
+     - idd_a = -0.00015826 to -0.00015701, out_v = 0.81469, iref_a = 5.5586e-06, idd_ua = 157.01 to 158.26, iref_ua = 5.5586
      - out_v 0.7 to 0.9 V
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - headroom
-     - tail_vds = 0.53056, iref_ua = 5.5586
+     - tail_vds = 0.5302, iref_ua = 5.5586
      - tail_vds at least 0.15 V
      - met
 

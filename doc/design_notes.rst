@@ -134,6 +134,40 @@ CfL as one MIM square breaks the layout rules
   A single 3.6 pF square would be 42 um wide, and the kit's rules allow MIM
   plates under 40 um. CfL is four 0.9 pF squares in parallel.
 
+Drawn core
+----------
+
+A unit 5 % short passes LVS only in theory
+  The short_unit fault was planned as one RL unit drawn 5 % short, on the
+  belief that LVS does not compare resistor bodies. signoff's LVS merges the
+  four series units of RL and compares the string's length within 1 %, so the
+  string came out 1.25 % short, LVS failed and no extraction was written. The
+  planted unit is now 3 % short: LVS passes (0.75 % on the string) and the range
+  ratio moves by about 0.75 %.
+
+A sense tap on the force wire is harmless here
+  With rc extraction of the drawn network, the resistance that the
+  photocurrent and each sense tap share is 3.5 Ohm. Moving the 40 kOhm string's
+  sense gate onto the force wire at the gates raises it to 13.8 Ohm, which moves
+  the ratio by 0.03 %, so gain_ratio cannot see that slip. tb/kelvin.py reads
+  the shared resistance from the rc extraction and fails above 10 Ohm (0.025 % of the
+  40 kOhm string, half of the ratio's 0.05 % systematic budget), and
+  the kelvin_tap fault plants that slip.
+
+MIM capacitors read about 4 % high after extraction
+  Magic's extraction rules for the kit count metal-3 to metal-4 overlap under
+  every MIM as well as the MIM itself (0.084 fF/um2), so Cc1, Cc2, CLX, CBN,
+  CfH and CfL each come out about 4 % high in the extracted netlist. Removing
+  that overlap from the extraction of the amplifier alone lowered its phase
+  margin by 0.6 to 1.5 degrees at tt. The extracted figures keep the kit's
+  rules and so read that much optimistic.
+
+Input pair metal
+  Full-height source and drain metal on the pair's fingers put about 30 fF
+  between A and CS, which cost the ota bench 3 degrees at the light load. The
+  sources now take the upper 30 % of each finger and the drains the lower
+  30 %.
+
 Bias distribution
 -----------------
 
@@ -176,6 +210,21 @@ Device current lost after ``reset``
   longer saved, so the measure failed on the second ramp. The deck saves it
   again after the reset, and its measures sit a few microseconds before the end
   of each run, since a measure exactly at the stop time fell outside the data.
+
+Loop gain rising again above 40 MHz on the extraction
+  On the extracted core the loop bench read a loop gain that fell to 0.02 near
+  25 MHz and then rose to 1.03 at 1 GHz at ss_hot, and tb/margin.py voided the
+  run because the gain never left unity. The series voltage source between
+  SENSE and INN measures the loop gain only while the gate at INN has a much
+  higher impedance than the sense switch and the string behind SENSE. With the
+  pair's gate and the extracted wiring at INN, that no longer holds above some
+  tens of MHz, and the voltage ratio reads high. The bench now makes a second
+  sweep with a current injected at the same point and combines the two ratios
+  by Middlebrook's formula, T = (Tv Ti - 1) / (Tv + Ti + 2). On a test loop
+  with a known answer (a gain of -10 behind 1 kOhm, driving 2 kOhm and 1 pF) the
+  formula gave the exact loop gain from 1 kHz to 1 GHz, where the voltage ratio
+  alone read 10.5 in place of 6.7. On the core at tt the phase margin moved by
+  about 2 degrees and the gain margin past the crossover grew from 17 to 31 dB.
 
 AC sweep noise in the ota bench
   While the load fix was tried, one variant's ota run read a gain that jumped by

@@ -88,7 +88,11 @@ the plan raised one more case (S1), kept here in the same form.
      - Breaking the loop at INN with 1 GH and 1 F drops the input gate's
        capacitance from the loop.
      - degrades accuracy
-     - Series voltage injection between SENSE and INN.
+     - Injection between SENSE and INN. On the extracted core the voltage
+       ratio alone read high above 40 MHz, where the gate at INN no longer
+       outweighs the sense switch, so the bench now also injects a current
+       there and combines both by Middlebrook's formula (design notes,
+       benches).
      - loop bench (``tb/loop.sp``).
    * - S1
      - Offset, phase margin and settling are judged on the schematic only. Layout
@@ -99,7 +103,10 @@ the plan raised one more case (S1), kept here in the same form.
      - offset_sigma, gain_ratio, gain_ratio_mismatch, phase_margin and settling
        run on the extracted core, at the same limits, corners and samples,
        once the core is drawn.
-     - not built yet: the drawn core is on the pending list, with this rule.
+     - every bench in ``signoff/bolmon.toml`` now simulates the core's C-only
+       extraction, so these rows run on it at the same limits, corners and
+       samples; gain_ratio also runs on the rc extraction in
+       ``signoff/bolmon_core.toml``.
 
 Review of the first circuit and of the drawn-core plan
 ------------------------------------------------------
@@ -128,19 +135,22 @@ its benches and the sign-off tool's help (D1 to D5).
        wider), 3 pF of MIM at OUT, a filter on VBN for the noise that M10B
        brings (design notes, amplifier).
      - the project's rows gain_margin (loop bench, both ranges, sampling
-       capacitor attached and off, 14.6 dB or more) and settling_unloaded
-       (step bench, 1.65 us or less), and cancellation at both ends of the
-       load range (ota bench), at the five corners on the schematic; the
-       crossing table.
+       capacitor attached and off, 21.2 dB or more) and settling_unloaded
+       (step bench, 1.59 us or less), and cancellation at both ends of the
+       load range (ota bench, 64.6 degrees or more), at the five corners on
+       the extracted core; the crossing table.
    * - L2
      - Margins too thin to survive layout: cancellation 62.1 degrees,
        settling 1.57 us at ss_hot.
      - degrades a margin
-     - Cancellation now reads 67.5 degrees at worst. Settling stays at
-       1.57 us at ss_hot, since the 160 kOhm string's own time constant sets
-       most of it, and the phase margin fell from 72.5 to 61.1 degrees at
-       ff_hot, where the 40 kOhm loop crosses near 5 MHz.
-     - the locked rows, rerun on the extracted core once it is drawn.
+     - On the extracted core cancellation reads 64.6 degrees at worst and
+       settling 1.53 us (ss_cold), since the 160 kOhm string's own time
+       constant sets most of it. The loop's phase margin fell from 72.5 to
+       58.6 degrees at ff_hot, where the 40 kOhm loop crosses near 5 MHz, and
+       about 2 degrees of that fall is the more exact loop-gain reading of the
+       R10 fix. The crossings keep 56.0 degrees or more.
+     - the locked rows on the extracted core at every corner; the crossing
+       table.
    * - L3
      - Systematic offset of 1.04 to 1.15 mV at hot corners beside a 1.08 mV
        sigma.
@@ -148,8 +158,8 @@ its benches and the sign-off tool's help (D1 to D5).
      - R3, R4 and R14 at about 10 kOhm and M6 at 16/8, so X meets A; four
        recorded attempts in the design notes.
      - the project's row offset_systematic (transfer bench, within 0.5 mV,
-       -0.38 to +0.42 mV at the five corners on the schematic) and the
-       crossing table.
+       -0.28 to +0.32 mV at the five corners on the extracted core, -0.45 to
+       +0.44 mV at the crossings).
    * - D1
      - The ota bench held bolmon_ota, which stops being a listed cell once
        the core is drawn.
@@ -158,32 +168,40 @@ its benches and the sign-off tool's help (D1 to D5).
        SENSE open and the photodiode's capacitance and shunt at IN, and reads
        the OTA at the light end (160 kOhm, sampling capacitor off) and the
        heavy end (40 kOhm, capacitor attached).
-     - cancellation row, two values a corner.
+     - cancellation row, two values a corner, on the extracted core.
    * - D2
      - The analog configuration's bench would hold the bias cells, which that
        configuration does not list.
      - blocks the analog configuration
      - Every deck instantiates the core and the bias cells at its top level
        and includes the bias netlists itself.
-     - every bench; the analog configuration is not built yet.
+     - gain_ratio in ``signoff/bolmon_core.toml``, whose transfer bench holds
+       the extracted core and the schematic bias cells, and the short_unit
+       fault there.
    * - D3
      - C-only extraction hides wiring shared by the force and sense paths.
      - verification wrong
-     - Sense wire from its own contact on each string's bottom head. An rc
-       extraction of the drawn feedback network alone found 3.5 Ohm shared at
-       each head, and 13.6 Ohm with the tap moved onto the force wire.
-     - not built yet: the analog configuration and its layout fault are on
-       the pending list.
+     - Sense wire from its own contact on each string's bottom head, no metal
+       over the resistor bodies, and the core extracted with resistance in
+       the analog configuration. The rc extraction shows 3.5 Ohm shared at
+       each head. A tap moved onto the force wire shares 13.8 Ohm, which moves
+       the ratio by only 0.03 %, so tb/kelvin.py reads the shared resistance
+       from the rc extraction and fails above 10 Ohm.
+     - gain_ratio on the rc extraction, ``make kelvin`` in ``make test``, and
+       the kelvin_tap fault (tap drawn on the force wire) caught by it.
    * - D4
      - tail_headroom probed v(xdut.xcore.xota.cs), which the flat extraction
        renames away.
      - blocks a row
      - The headroom deck instantiates the core at its top and probes
        v(xcore.xota.cs).
-     - tail_headroom on the schematic now; on the extraction once drawn.
+     - tail_headroom on the extracted core (the CS label survives the flat
+       extraction).
    * - D5
      - Fault and test copies built from netlists only would simulate a clean
        drawn core.
      - verification wrong
-     - One make target will draw the layout, and every fault build uses it.
-     - not built yet (pending list).
+     - ``make layout`` draws the core; every fault build and the bias guard
+       test's copies run it, and kelvin_sense patches the layout script and
+       the schematic alike.
+     - faults check (kelvin_sense, short_unit, kelvin_tap), pytest.

@@ -55,9 +55,10 @@ def loop_gain():
         frequency, gain, degrees = bode(RUNS / f"loop/tt_range_sel_{number}/loop_gain.txt")
         magnitude.semilogx(frequency, gain, label=f"loop, {name}")
         phase.semilogx(frequency, degrees, label=f"loop, {name}")
-    frequency, gain, degrees = bode(RUNS / "ota/tt/ota_gain.txt")
-    magnitude.semilogx(frequency, gain, "--", label="OTA on 4.6 pF")
-    phase.semilogx(frequency, degrees, "--", label="OTA on 4.6 pF")
+    for end in ("light", "heavy"):
+        frequency, gain, degrees = bode(RUNS / f"ota/tt/ota_{end}.txt")
+        magnitude.semilogx(frequency, gain, "--", label=f"OTA, {end} load")
+        phase.semilogx(frequency, degrees, "--", label=f"OTA, {end} load")
     magnitude.set_ylabel("gain (dB)")
     magnitude.set_ylim(-40, 120)
     phase.set_ylabel("phase (deg)")

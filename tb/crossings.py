@@ -349,7 +349,29 @@ def arguments_text(benches):
     return "with " + (", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0])
 
 
-def render(date, config, corner_list, rows, skipped, changed, benches=BENCHES):
+SCHEMATIC = re.compile(r"Not a sign-off\. Schematic of ([^;]+);")
+
+
+def schematic_cells(places):
+    """The cell lists that signoff sim reports as simulated from their schematics, one entry per distinct list."""
+    found = []
+    for place in places:
+        log = Path(place) / "sim.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        for match in SCHEMATIC.finditer(text):
+            if match[1].strip() not in found:
+                found.append(match[1].strip())
+    return found
+
+
+def source_text(schematic):
+    if not schematic:
+        return "signoff sim did not say which cells it simulated from their schematics."
+    return ("signoff sim reports " + " and, in other runs, ".join(schematic)
+            + " as simulated from their schematics, and every other cell from its extracted layout.")
+
+
+def render(date, config, corner_list, rows, skipped, changed, benches=BENCHES, schematic=()):
     described = {corner["name"]: corner_text(corner) for corner in corner_list}
     lines = [
         "Crossing corners",
@@ -357,7 +379,7 @@ def render(date, config, corner_list, rows, skipped, changed, benches=BENCHES):
         "",
         f"The crossing corners of {config} were simulated on {date} by ``{COMMAND}``, which calls "
         f"``signoff sim {config} BENCH --corner CORNER`` once for each bench and corner, {arguments_text(benches)}. "
-        "Every figure comes from the schematic netlists. "
+        + source_text(schematic) + " "
         "A figure is judged against the specification's rows and the project's own, except for "
         + ", ".join(skipped) + ", which hold at the typical corner only, need mismatch samples or are stretch rows.",
     ]
@@ -401,7 +423,8 @@ def table(config, folder, output, benches=BENCHES, root="."):
         runs = collect(job.place, job.bench, job.corner, job.extra)
         rows.append(judge(job.corner, job.bench, runs, limits(tables, job.corner)))
         places.append(job.place)
-    text = render(stamp.read_text().strip(), config, corners(tables), rows, left_out(tables), netlist_changes(places), benches)
+    text = render(stamp.read_text().strip(), config, corners(tables), rows, left_out(tables), netlist_changes(places), benches,
+                  schematic_cells(places))
     Path(output).write_text(text)
     return rows
 

@@ -1,4 +1,4 @@
-* loop: transimpedance loop gain, broken by series injection between SENSE and INN
+* loop: transimpedance loop gain from voltage and current injection between SENSE and INN
 
 .include ../spice/bolmon_core.spice
 .include ../build/netlist/bolmon_bias.spice
@@ -13,8 +13,9 @@ xbias vdd 0 iref bolmon_bias
 xdist vdd 0 iref vbp vbpc vbn vbnc bolmon_biasdist
 vsup vdd 0 {vdd}
 
-* series injection, closed at DC
+* injection point, closed at DC: voltage in the first sweep, current in the second
 vinj inn sense dc 0 ac 1
+iinj 0 inn dc 0 ac 0
 
 vref refsrc 0 0.4
 rref refsrc ref 1k
@@ -42,9 +43,17 @@ end
 ac dec 100 0.1 1g
 let gain = -v(out)/v(inn)
 meas ac dc_gain_db find vdb(gain) at=0.1
+let tv = -v(sense)/v(inn)
+
+* Above some tens of MHz the gate at INN no longer outweighs the sense switch, and the voltage ratio alone
+* reads a loop gain that rises again; the current ratio and Middlebrook's formula take that loading out.
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 100 0.1 1g
+let ti = i(vinj)/(1 - i(vinj))
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 
 * the margins are read by tb/margin.py
-let tloop = -v(sense)/v(inn)
 let tloop_re = real(tloop)
 let tloop_im = imag(tloop)
 wrdata loop_gain.txt tloop_re tloop_im

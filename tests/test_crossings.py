@@ -418,3 +418,15 @@ def test_jobs_cover_every_corner_and_bench(project):
 def test_points_of_a_sweep():
     assert crossings.points(["--samples", "0"]) == [{}]
     assert crossings.points(["--at", "range_sel=0,1"]) == [{"range_sel": 0.0}, {"range_sel": 1.0}]
+
+
+def test_schematic_cells_are_read_from_the_sim_logs(tmp_path):
+    first, second, silent = tmp_path / "a", tmp_path / "b", tmp_path / "c"
+    for place, text in ((first, "Not a sign-off. Schematic of bolmon_bias, bolmon_biasdist; runs in x"),
+                        (second, "Not a sign-off. Schematic of bolmon_bias; runs in y"), (silent, "nothing")):
+        place.mkdir()
+        (place / "sim.log").write_text(text + "\n")
+    found = crossings.schematic_cells([first, second, first, silent, tmp_path / "absent"])
+    assert found == ["bolmon_bias, bolmon_biasdist", "bolmon_bias"]
+    assert "bolmon_bias, bolmon_biasdist and, in other runs, bolmon_bias" in crossings.source_text(found)
+    assert "did not say" in crossings.source_text([])

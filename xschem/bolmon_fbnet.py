@@ -16,14 +16,6 @@ FORCE_NFET_W = 2.0
 SENSE_NFET_W = 2.0
 GATE_PFET_W = 1.0
 
-WIRE_LOADS = [
-    ("bH", "10f", "bH wire load, 100 um from array to CfH and gates"),
-    ("bL", "10f", "bL wire load, 100 um from array to CfL and gates"),
-    ("OUT", "20f", "OUT wire load, 200 um across both string tops and the MIM plates"),
-    ("SENSE", "5f", "SENSE wire load, 50 um to the OTA gate"),
-    ("IN", "10f", "IN wire load, 100 um to the core edge"),
-]
-
 FET_ATTRIBUTES = (
     "nf=1 mult=1 "
     "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
@@ -152,15 +144,6 @@ for index, (name, input_net, drive) in enumerate([("1", "RANGE", "sel_high"), ("
     pfet(f"MPI{name}", x, 470, 1, "VDD", input_net, drive)
     nfet(f"MNI{name}", x, 570, 0.5, drive, input_net, "VSS")
     text(x + 40, 620, "static drive,\nnear minimum size", 0.15)
-
-# Wire loads
-for index, (net, value, reason) in enumerate(WIRE_LOADS):
-    x = index * 300
-    components.append(
-        f"C {{devices/capa.sym}} {x} 760 0 0 {{name=CW{index + 1} m=1 value={value}}}")
-    label(x, 730, net)
-    label(x, 790, "VSS")
-    text(x + 20, 800, f"wire load (estimate)\n{reason}", 0.15)
 
 header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 sys.stdout.write("\n".join(header + texts + components) + "\n")

@@ -44,45 +44,69 @@ the band where the loop's noise gain is high.
 | bolmon_fbnet | xschem/bolmon_fbnet.sch, typed out by xschem/bolmon_fbnet.py | VDD VSS OUT IN SENSE RANGE |
 | bolmon_bias | xschem/bolmon_bias.sch | VDD VSS IREF |
 | bolmon_biasdist | xschem/bolmon_biasdist.sch | VDD VSS IREF VBP VBPC VBN VBNC |
-| bolmon_core | spice/bolmon_core.spice | VDD VSS REF IN SENSE INN OUT RANGE VBP VBPC VBN VBNC |
+| bolmon_core | spice/bolmon_core.spice; layout drawn by layout/bolmon_core.tcl | VDD VSS REF IN SENSE INN OUT RANGE VBP VBPC VBN VBNC |
 | bolmon | spice/bolmon.spice | VDD VSS IN REF OUT RANGE |
+
+## Layout
+
+The core (amplifier and feedback network) is one Magic cell, drawn by
+layout/bolmon_core.tcl with the kit's own device generators and straight
+painted wires; `make layout` writes build/layout/bolmon_core.gds. The feedback
+network sits on the left: the 20 resistor units and two dummies in one row in
+the schematic's order, the MIM feedback capacitors beside it and the range
+gates above them, with each string's sense wire leaving its bottom head from a
+contact of its own. The amplifier sits on the right, with the input pair as a
+two-by-four common-centroid array with dummy fingers in one well tied to CS,
+the load and feed-forward mirrors in three alike columns, and the MIM
+capacitors in two columns beside the devices. The bias cell and the bias
+distribution stay schematic.
+
+The core measures 285.5 by 112.5 um (32,122 um2, bolmon_core.area_um2 from
+`signoff run signoff/bolmon_core.toml`). doc/layout.png is drawn from the built
+GDS by doc/layout_plot.py (`make doc/layout.png`, with KLayout's Python).
 
 ## Results
 
-The figures below come from one `make signoff` run on 2026-12-24 (`signoff run
-signoff/bolmon.toml`): every bench at the five corners of the specification,
-with the mismatch rows from the transfer bench's 40 fixed-seed samples at tt.
-Every figure is from the schematic of every block (xschem netlists with the
-kit's junction areas and estimated wire loads), and noise is an estimate from
-.noise. No layout is extracted yet. The run ends in SIGNOFF OPEN: every row is
-met except the Verilog-A model's agreement, which is not built yet (see
-signoff/pending).
+The figures below come from one `make test` run on 2026-12-25, which ran
+`signoff run` on both configurations: every bench at the five corners of the
+specification, with the mismatch rows from the transfer bench's 40 fixed-seed
+samples at tt. In signoff/bolmon.toml every bench holds the drawn core from its
+C-only extraction and the bias cell and bias distribution from their
+schematics; signoff/bolmon_core.toml runs the transfer bench on the core's
+extraction with resistance. Noise is an estimate from .noise. bolmon ends in
+SIGNOFF OPEN, since the Verilog-A model's agreement is not built yet (see
+signoff/pending), and bolmon_core in SIGNOFF PASS. Forty samples give a rough
+sigma: 300 samples at tt of the schematic before the layout
+(`signoff sim signoff/bolmon.toml transfer --corner tt --samples 300`) gave
+1.25 mV against 1.57 mV from the first 40. Forty samples of the extracted core
+outside CI give 1.60 mV at ss_cold and 1.52 mV at ff_hot.
 
-| Row | Limit | Worst | Where | Least to greatest | Status |
-|---|---|---|---|---|---|
-| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 1.5665 mV | tt, sigma of 40 samples |  | met on the schematic |
-| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4 | ss_hot |  | met on the schematic |
-| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 3.9935 | tt sample 7 | 3.9935 to 4.0048 | met on the schematic |
-| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.47 dB | ff_hot range_sel=0 | 102.47 to 107.37 dB | met on the schematic |
-| Phase margin of the transimpedance loop | at least 55 deg | 60.598 deg | ff_hot range_sel=1 | 60.598 to 66.923 deg | met on the schematic |
-| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 66.522 deg | ff_cold | 66.522 to 83.721 deg | met on the schematic |
-| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5496 us | ss_hot range_sel=0 | 0.57884 to 1.5496 us | met on the schematic |
-| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 122.66 uV | ss_hot | 71.028 to 122.66 uV | met on the schematic |
-| Supply current with no input current | at most 160 uA | 147.06 uA | tt | 145.91 to 147.06 uA | met on the schematic |
-| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87005 V | ss_hot | 0.73355 to 0.87005 V | met on the schematic |
-| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0012969 % | tt |  | met on the schematic |
-| Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99999 | ss_hot | 0.99999 to 1 | met on the schematic |
-| Settling time of the Verilog-A model against the transistor circuit | at most 15 % |  |  |  | not measured |
-| Open-loop DC gain, stretch | at least 110 dB | 102.47 dB | ff_hot range_sel=0 | 102.47 to 107.37 dB | missed on the schematic (stretch) |
-| Input offset sigma, stretch | at most 1.5 mV | 1.5665 mV | tt, sigma of 40 samples |  | missed on the schematic (stretch) |
-| Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 13.828 dB | ss_hot range_sel=0 sampling=1 | 13.828 to 23.003 dB | met on the schematic |
-| Settling to 0.1 % of full scale after a full-scale current step, sampling capacitor off | at most 2 us | 1.6254 us | ss_hot range_sel=0 sampling=0 | 0.56021 to 1.6254 us | met on the schematic |
-| Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5, at most 0.5 mV | 0.33571 mV | ff_hot | -0.29286 to 0.33571 mV | met on the schematic |
-| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.20789 V | ss_cold | 0.20789 to 0.84315 V | met on the schematic |
+| Row | Limit | Worst | Where | Least to greatest | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 1.5826 mV | tt, sigma of 40 samples |  | extracted core (C only) | met |
+| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4 | ss_hot |  | extracted core (C only) | met |
+| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 4.0081 | tt sample 8 | 3.9938 to 4.0081 | extracted core (C only) | met |
+| Ratio of the range gains on the extracted array (signoff/bolmon_core.toml) | at least 3.98, at most 4.02 | 3.9985 | ff_cold | 3.9985 to 3.9989 | extracted core (R and C) | met |
+| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.29 dB | ff_hot range_sel=0 | 102.29 to 107.39 dB | extracted core (C only) | met |
+| Phase margin of the transimpedance loop | at least 55 deg | 58.565 deg | ff_hot range_sel=1 | 58.565 to 64.843 deg | extracted core (C only) | met |
+| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 64.614 deg | ff_cold | 64.614 to 82.506 deg | extracted core (C only) | met |
+| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5292 us | ss_cold range_sel=0 | 0.62634 to 1.5292 us | extracted core (C only) | met |
+| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 122.82 uV | ss_hot | 70.976 to 122.82 uV | estimate from .noise, extracted core | met |
+| Supply current with no input current | at most 160 uA | 147.42 uA | tt | 146.23 to 147.42 uA | extracted core (C only) | met |
+| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87006 V | ss_hot | 0.73354 to 0.87006 V | extracted core (C only) | met |
+| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0011562 % | tt |  | extracted core (C only) | met |
+| Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99999 | ss_hot | 0.99999 to 1 | extracted core (C only) | met |
+| Settling time of the Verilog-A model against the transistor circuit | at most 15 % |  |  |  | not built | not measured |
+| Open-loop DC gain, stretch | at least 110 dB | 102.29 dB | ff_hot range_sel=0 | 102.29 to 107.39 dB | extracted core (C only) | missed (stretch) |
+| Input offset sigma, stretch | at most 1.5 mV | 1.5826 mV | tt, sigma of 40 samples |  | extracted core (C only) | missed (stretch) |
+| Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 21.172 dB | ss_hot range_sel=1 sampling=0 | 21.172 to 31.18 dB | extracted core (C only) | met |
+| Settling to 0.1 % of full scale after a full-scale current step, sampling capacitor off | at most 2 us | 1.5895 us | ss_cold range_sel=0 sampling=0 | 0.61202 to 1.5895 us | extracted core (C only) | met |
+| Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5, at most 0.5 mV | 0.32279 mV | ff_hot | -0.27918 to 0.32279 mV | extracted core (C only) | met |
+| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.20787 V | ss_cold | 0.20787 to 0.84298 V | extracted core (C only) | met |
 
 The last four rows are the project's own. The same benches at eleven crossing
-corners outside CI (`make crossings`, schematic) meet every row; their figures
-are in doc/crossings.rst.
+corners outside CI (`make crossings`, extracted core) meet every row; their
+figures are in doc/crossings.rst.
 
 The plots in doc/ (loop_gain.png, step.png, transfer.png, noise.png) are
 generated by doc/plots.py from the typical-corner runs that `make benches`
@@ -93,20 +117,30 @@ not yet redrawn for the present sizing.
 
 The project needs `signoff`, the sign-off command installed on the project's
 machines, which judges every row of the specification over the corners and the
-mismatch samples. Only a last line of `SIGNOFF PASS` is signed off. While rows
-or parts are open, the run ends in `SIGNOFF OPEN`, and signoff/pending lists
-each open item with its reason.
+mismatch samples, and for the drawn core also checks DRC, LVS and extraction.
+Only a last line of `SIGNOFF PASS` is signed off. While rows or parts are open,
+the run ends in `SIGNOFF OPEN`, and signoff/pending lists each open item with
+its reason. signoff/bolmon.toml holds the specification's rows and the
+project's own, with the circuit faults kelvin_sense; signoff/bolmon_core.toml
+holds the drawn core's row and its layout faults short_unit and kelvin_tap.
 
 ## Commands
 
-`make` builds the netlists from the schematics and runs the main benches at the
-typical corner, then prints the table of their rows.
+`make` builds the netlists from the schematics, draws the core's layout and runs
+the main benches at the typical corner, then prints the table of their rows.
+
+`make layout` draws the core into build/layout/bolmon_core.gds with Magic.
+
+`make kelvin` extracts the core with resistance and prints the resistance that
+the photocurrent and each sense tap share at the bottom of its string
+(tb/kelvin.py); above 10 Ohm it fails.
 
 `python3 doc/plots.py` (it needs matplotlib) redraws the plots from the runs
 that `make` leaves in build/.
 
-`make test` runs the measurement scripts' tests, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending.
+`make test` runs the measurement scripts' tests and `make kelvin`, then
+`signoff run` on each configuration in signoff/, and prints signoff/pending. It
+takes about 11 minutes on 8 cores.
 
 `make crossings` runs the benches once at the crossing corners of
 tb/crossings.toml (outside CI) and writes doc/crossings.rst, failures too.
