@@ -86,27 +86,28 @@ Inner Miller loops unstable at light load
   1. M10B, a fixed pull-down on VBN, now carries 20 uA of M12's current, and
      M10 mirrors M9 six to one instead of ten to one. gm3 falls to about
      100 uS with the same feed-forward current.
-  2. M6 runs at W/L = 2 for gm2 of about 140 uS.
+  2. M6 runs at W/L = 2 for gm2 of about 130 uS.
   3. CLX, 3 pF of MIM at OUT, keeps the OTA's load between 4 and 7.5 pF. At
      light load the feed-forward path alone sets the crossover (gmf / CL), and
      with 1 pF the ota bench read 60 degrees at ff_cold.
 
-  The loop's gain margin past the crossover is now 14.6 dB or more at every
-  corner, with and without the sampling capacitor, and the unloaded step
-  settles in 1.65 us at ss_hot.
+  On the extracted core the loop's gain margin past the crossover is now
+  21 dB or more at every corner, with and without the sampling capacitor, and
+  the unloaded step settles within 1.59 us.
 
 Output stage starved at full scale
   The first M10B carried 35 uA. At full scale in the 40 kOhm range OUT sources
   20 uA, and at ss_hot and ss_cold M12 then had nothing left for M10: Y rose to
   the supply, the step took 3.9 us to settle and monotonicity fell to 0.75 at
-  ss_hot. M10B now carries 20 uA, so M10 keeps about 25 uA at full scale.
+  ss_hot. M10B now carries 20 uA, so at full scale M10 keeps 21 uA at tt and
+  7 uA at ss_cold, the lowest of the five corners.
 
 Output noise of 136 to 147 uV after the load fix
   The noise bench gave 136 uV at ss_hot (111 uV before). A .noise run with the
   contributions listed showed the VBN diode in the bias distribution and M9
   near the top: VBN's flicker noise reached OUT through M10B. A 0.45 MOhm
   res_high_po and a 3.2 pF MIM now low-pass VBN at M10B's gate (110 kHz), and
-  the noise is 124 uV at ss_hot.
+  the noise is 124 uV at ss_hot (123 uV on the extracted core).
 
 Systematic offset of 1 to 2.3 mV
   The pair's drains sit at A and X. A is Vgs3 plus the drop on R3, and X is
@@ -123,9 +124,28 @@ Systematic offset of 1 to 2.3 mV
      146 uV at ss_hot.
   3. The same resistors with M6 at 18/8: -0.29 to +0.55 mV, noise 147 uV.
   4. R3, R4 and R14 at L = 35 (about 10 kOhm) with M6 at 16/8: -0.38 to
-     +0.42 mV, which is the present circuit.
+     +0.42 mV.
 
-  The crossings outside CI are in the crossing table.
+  With the longer input pair of the next note the five corners read -0.28 to
+  +0.32 mV on the extracted core, and the crossings -0.45 to +0.44 mV.
+
+DC gain of 90.7 to 93.1 dB at four crossings
+  ``make crossings`` found the 160 kOhm loop's DC gain under 95 dB at sf_hot
+  (90.7 dB), sf_cold, ss_lowp_hot and ff_hot_lv, all at 1.62 V. An
+  operating-point run at sf_hot showed M6 close to the edge of saturation (Vds
+  0.45 V against a Vdsat of 0.31 V), because Y sits at VDD less the drop on R8
+  and M8's Vsg, and the stage's gain fell from 300 to 87. Two changes, tried
+  alone and together at the crossings:
+
+  1. The input pair at L = 0.4 in place of 0.35 raises the first stage's
+     gain (95.1 dB at sf_hot with L = 0.45 alone), but L = 0.45 left the tail
+     0.156 V at sf_cold, against the 0.15 V row.
+  2. M8 at 64/0.25 lowers its Vsg and so lifts Y (94.5 dB alone).
+
+  Both together, with L = 0.4, give 96.6 dB at sf_hot on the schematic and
+  97.1 dB or more at every crossing on the extracted core, with the tail at
+  0.17 V at sf_cold. A longer feed-forward mirror (M12 and M13 at L = 1) gave
+  gain too but cut the cancellation to 46 degrees, so it was not taken.
 
 Feedback network
 ----------------

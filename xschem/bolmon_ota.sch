@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 2020 -230 0 0 {name=l53 lab=Y}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l54 lab=X}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l56 lab=VSS}
-T {W/L = 2 at 20 uA: gm2 of about 140 uS stays above gm3,
+T {W/L = 2 at 20 uA: gm2 of about 130 uS stays above gm3,
 since with gm2 below gm3 the inner Miller loops lose their
 damping as the load falls (they oscillated under 2 pF).
 Vgs6 meets A (Vgs3 plus the drop on R3), so the pair sees
@@ -186,8 +186,8 @@ C {devices/lab_pin.sym} 3220 -170 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 3220 -200 0 0 {name=l79 lab=VSS}
 T {fixed pull-down, 8 VBN units (20 uA): takes a third
 of M12's current off M10, so gm3 falls to about 100 uS
-without less feed-forward current. M10 keeps 25 uA or
-more at full scale, when OUT sources 20 uA} 3280 -230 0 0 0.2 0.2 {}
+without less feed-forward current. At full scale, when
+OUT sources 20 uA, M10 keeps 21 uA at tt and 7 uA at ss_cold} 3280 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CLX model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -480 0 0 {name=l80 lab=OUT}
 C {devices/lab_pin.sym} 3200 -420 0 0 {name=l81 lab=VSS}
@@ -206,6 +206,6 @@ C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
 T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF, inside the
 load range with CLX: gm1 = 171 uS and gmf = 3 gm1 give
 CL / 2, 2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
-T {Cc2 = 1.35 pF: with gm2 = r gm3 the pole pair has
-Q^2 = CL / (r Cc2 (CL/Cc1 + 1 - 1/r)^2), which stays
-under 1 over the whole load range for r of 1.4 or more} 1540 -340 0 0 0.2 0.2 {}
+T {Cc2 = 1.35 pF. With gm2 = r gm3 the pole pair has
+Q^2 = CL / (r Cc2 (CL/Cc1 + 1 - 1/r)^2) without the
+parasitics; r is about 1.2 here (130 and 108 uS at tt)} 1540 -340 0 0 0.2 0.2 {}
