@@ -20,8 +20,8 @@ the plan raised one more case (S1), kept here in the same form.
      - The PMOS input pair leaves its tail under 0.15 V at ss, -40 C and 1.62 V
        when the pair is long (50/0.5 needs 1.07 V of gate drive at 4 uA).
      - blocks rows at ss_cold
-     - Short pair (L = 0.4 um, the longest that keeps the tail above 0.15 V
-       at the slow-NMOS cold corners) in weak inversion, in one n-well tied
+     - Short pair (L = 0.4 um, which leaves the tail 0.17 V at the sf_cold
+       crossing) in weak inversion, in one n-well tied
        to the common source.
      - the project's row tail_headroom (``tb/headroom.sp``): an operating
        point of the whole circuit at zero and full-scale input prints the

@@ -48,9 +48,9 @@ C {devices/lab_pin.sym} 580 -650 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=X}
 C {devices/lab_pin.sym} 620 -650 0 0 {name=l12 lab=CS}
 T {W L = 80 um2 each for offset, weak inversion
-(gm1 about 171 uS at 10 uA), well at CS. L = 0.4 is
-the longest that leaves the tail 0.15 V at sf and ss
-cold, 1.62 V; 0.35 cost 5 dB of DC gain at sf_hot} 680 -700 0 0 0.2 0.2 {}
+(gm1 about 171 uS at 10 uA), well at CS. L = 0.4 gives
+2 dB more DC gain at sf_hot than 0.35, and keeps the tail
+at 0.17 V at sf_cold, 1.62 V (0.45 left only 0.156 V)} 680 -700 0 0 0.2 0.2 {}
 
 T {First-stage load, low-voltage cascode mirror} 140 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1000 -80 0 0 {name=l208 lab=VSS}
 T {10 kOhm, 1.41 um wide for matching: 0.10 V at 10 uA
 degenerates M3, M4 and M14 (gm R about 1.2), which cuts
 their noise current (flicker most) and the load's share of
-the offset by 2.5; R3 and R4 match better than M3 and M4} 680 -60 0 0 0.2 0.2 {}
+the offset by 2.2; R3 and R4 match better than M3 and M4} 680 -60 0 0 0.2 0.2 {}
 
 T {Feed-forward mirror} 940 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M14C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
