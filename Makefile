@@ -7,12 +7,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/bolmon_core.spice
 LAYOUT := build/layout/bolmon_core.gds
+MODEL := build/model/bolmon.osdi
 
 space := $(subst ,, )
 
-.PHONY: all netlists layout kelvin fbnet benches crossings test pytest signoff pending clean
+.PHONY: all netlists layout model kelvin fbnet benches crossings plots records test pytest signoff pending clean
 
-all: netlists layout benches
+all: netlists layout model benches
 
 netlists: $(NETLISTS)
 
@@ -34,6 +35,13 @@ $(LAYOUT): layout/bolmon_core.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
 	@grep -q '^drawn bolmon_core' $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
 
+# the Verilog-A model, for every simulation that signoff runs
+model: $(MODEL)
+
+$(MODEL): model/bolmon.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # wiring shared by the photocurrent and the sense taps, from the core's rc extraction
 kelvin: netlists layout
 	signoff extract signoff/bolmon_core.toml
@@ -51,25 +59,41 @@ build/gen/bolmon_fbnet.sch: xschem/bolmon_fbnet.py
 	python3 $< > $@
 
 # main benches at the typical corner, with the table of their rows; a missed row fails after the table
-benches: netlists layout
+benches: netlists layout model
 	@status=0; signoff sim signoff/bolmon.toml $(BENCHES) --corner tt || status=$$?; \
 	cat build/signoff/bolmon.sim.$(subst $(space),+,$(BENCHES))/spec/table.md; exit $$status
 
 # the benches at the crossing corners of tb/crossings.toml, three calls at a time, then their table
 # A missed or void row fails the target once the table is written.
-crossings: netlists layout
+crossings: netlists layout model
 	@rm -rf build/signoff/crossings && mkdir -p build/signoff/crossings
 	@date '+%Y-%m-%d' > build/signoff/crossings/date
 	python3 tb/crossings.py jobs tb/crossings.toml build/signoff/crossings | \
 	  xargs -P 3 -L 1 sh -c 'mkdir -p $$0 && signoff sim "$$@" > $$0/sim.log 2>&1; echo $$? > $$0/status'
 	python3 tb/crossings.py table tb/crossings.toml build/signoff/crossings doc/crossings.rst
 
+# the datasheet's curves: the step at every corner, the other benches at tt, the model at the slowest step's corner
+# The mismatch samples are left out, since no curve shows them.
+plots: netlists layout model doc/layout.png
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install matplotlib
+	signoff sim signoff/bolmon.toml step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	signoff sim signoff/bolmon.toml transfer loop noise --corner tt --samples 0
+	-corner=$$(python3 doc/plots.py --slowest) && signoff sim signoff/bolmon.toml model --corner $$corner
+	python3 doc/plots.py
+
+# long records on the model, fitted at tt and at the slowest corner; the table is written even when a record
+# misses, and the target fails after it
+RECORD_CORNERS := tt,ss_cold
+records: netlists layout model
+	-signoff sim signoff/bolmon.toml model --corner $(RECORD_CORNERS)
+	python3 tb/records.py build/signoff/bolmon.sim.model/spec/model doc/records.rst --corners $(RECORD_CORNERS)
+
 test: pytest kelvin signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists layout build/gen/bolmon_fbnet.sch
+signoff: netlists layout model build/gen/bolmon_fbnet.sch
 	@set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

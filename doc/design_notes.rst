@@ -197,6 +197,81 @@ Replica currents 5.6 % low
   2.5 uA. The reference NMOS now has its own cascode at VBNC, so it sits at the
   same drain voltage as the devices that copy it.
 
+Model
+-----
+
+The Verilog-A model (model/bolmon.va) is fitted to the extracted core at each
+corner by tb/model.py, the model bench. Figures in these notes are from
+``signoff sim signoff/bolmon.toml model`` at the five corners, both ranges.
+
+Force gate read at 33 kOhm
+  The first fit of the string took V(SENSE) / V(OUT) from an OTA bench without
+  photocurrent, as in the ota bench. OUT sat at 0.8 V with no current in the
+  string, so the string's bottom and the range gates sat at 0.8 V in place of
+  REF, and at ss_cold the force gate read 32.8 kOhm against 0.76 kOhm in the
+  closed loop. The model then settled 92 % slower than the transistors. The
+  model's OTA deck now draws half-scale photocurrent, which puts the string's
+  bottom at REF while OUT stays at mid-scale, and the gate reads 0.36 to
+  0.89 kOhm.
+
+Voltage coefficient from an offset
+  Rf was first taken as V / I at each current, which turned the string's
+  0.1 mV at zero current into a coefficient of -1.3 %/V and 2.6 LSB of INL in
+  the long records. The string's voltage is now fitted as V0 + Rf I +
+  vc Rf^2 I^2, which reads 160.0 kOhm and a coefficient of about 1e-8 per volt at
+  tt.
+
+Model agreement at ss_cold, 160 kOhm range
+  The row was met within 0.2 to 3.7 % at every corner and range but this one,
+  where four attempts left it near 20 %:
+
+  1. The OTA as its gain on its load, behind a stiff output, gave 2.5 to 8 %
+     elsewhere and 22.9 % here. Its loop gain agreed with the loop bench's
+     within 0.1 dB and 1 degree at the crossover, but the photocurrent's path
+     through Cf into the OTA's output impedance (5.8 kOhm between 10 kHz and
+     3 MHz) was missing.
+  2. The OTA as a transadmittance and an output admittance, with the string,
+     photodiode and sampling capacitor outside it, reproduces that path: the
+     transimpedance from IN to OUT with the OTA's input held agrees with the
+     transistors' within 2 % up to 3 MHz and 4 % at 10 MHz. The
+     transadmittance is fitted against the loaded gain times the fitted output
+     admittance, so that the two fits' errors near their shared 900 Hz pole
+     cancel. Fitted separately, they left a doublet there and every step took
+     1.3 to 3.7 us. This gave 19.7 % here.
+  3. The input pair's linear range, first taken as the open-loop slew rate over
+     the gain-bandwidth, is now read from 10, 40 and 120 mV pulses at INN
+     (96 to 139 mV). This gave 20.0 %.
+  4. Weighting the 100 kHz to 10 MHz band five times in both fits gave 20.3 %.
+
+  After these, a 1 % step showed that the rest was linear: the transistors
+  overshot by 26 mV per volt of step at 0.7 us and the model by 21. The
+  transistors' second undershoot peaked at 0.93 mV, just outside the 0.8 mV
+  band, and the model's at 0.66 mV, inside it, so the transistors settled at
+  1.53 us and the model at 1.22 us. The largest error left in the band was the
+  string's: with its own capacitance lumped at the sense node, V(SENSE) /
+  V(OUT) was off by 0.3 degrees near 1 MHz, and the force gate fitted at up to
+  1.2 times its DC resistance to make up for it.
+
+  5. The string is now four sections with its own capacitance spread over the
+     inner nodes (0.55 pF at ss_cold in the 160 kOhm range). V(SENSE) / V(OUT)
+     fits within 0.02 dB and 0.16 degrees at every corner, the force gate fits
+     at its DC resistance within 10 %, and the row is met at every corner and
+     range, at 0.4 to 2.6 % (2.6 % here).
+
+Output clamp on the dominant node
+  With the OTA as a transadmittance, the dominant node carries the output
+  current times r0, not the output level. Its clamp at the output limits held
+  the current to 11 uA where the output admittance alone asked for 140 uA, so
+  the output crawled. The clamp now acts on OUT itself.
+
+Charge at OUT lost by the compiler
+  OpenVAF dropped the reactive part of ddt(V(out)) when it appeared in two
+  contributions, and dropped co * ddt(V(out)) when it shared a contribution
+  with the output's other terms. The output admittance read g0 alone in AC.
+  The high-pass of the output admittance is now V(OUT) less its low-pass, the
+  charge term stands alone, and tests/test_model.py checks the compiled model's
+  transadmittance and output admittance against their equations.
+
 Benches
 -------
 

@@ -207,3 +207,45 @@ its benches and the sign-off tool's help (D1 to D5).
        test's copies run it, and kelvin_sense patches the layout script and
        the schematic alike.
      - faults check (kelvin_sense, short_unit, kelvin_tap), pytest.
+
+Review of the model and of the last circuit fault
+-------------------------------------------------
+
+The model bench and the ff_mirror_half fault were read against the benches of
+the locked rows, and the fault was tried on a faulty copy of the project
+before its entries were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The ota bench holds OUT at mid-scale with no photocurrent, so the
+       string's bottom and the range gates sit at 0.8 V in place of REF. At
+       ss_cold the force gate then reads 32.8 kOhm against 0.76 kOhm in the
+       closed loop, and the OTA's load differs from the loop's.
+     - verification weak
+     - The model bench's OTA deck draws half-scale photocurrent, so its OTA
+       sees the loop's load at the loop's bias. The ota bench is kept as the
+       locked cancellation row's bench, at the light and heavy ends of the load
+       range.
+     - model_ota_margin (the model's OTA on the step bench's load, at least
+       60 degrees): 70.3 to 75.0 degrees.
+   * - M2
+     - The feed-forward mirror at half its ratio, drawn in the schematic and
+       the layout alike, passes DRC and LVS.
+     - circuit fault
+     - Planted as ff_mirror_half (tests/faults/ff_mirror_half.patch). On a
+       faulty copy the ota bench read 8.9 to 46.2 degrees at the five
+       corners, the loop 19.4 to 39.9 degrees, and the model's OTA 11.3 to
+       46.4 degrees. At ss in the 40 kOhm range the loop no longer holds
+       mid-scale (DC gain 32 dB), and the 40 kOhm range cannot reach full
+       scale (gain_ratio 4.04 to 4.53 on the rc extraction).
+     - faults ff_mirror_half (cancellation) and ff_mirror_half_model
+       (model_ota_margin).
+

@@ -23,14 +23,14 @@ def run(command, folder):
 
 
 def built_copy(folder, patch=None):
-    for tool in ("signoff", "ngspice", "xschem", "magic", "patch", "make"):
+    for tool in ("signoff", "ngspice", "xschem", "magic", "openvaf", "patch", "make"):
         assert shutil.which(tool), f"{tool} is not installed"
     project_copy(folder)
     if patch:
         with open(patch) as stream:
             patched = subprocess.run(["patch", "-p1"], cwd=folder, stdin=stream, capture_output=True, text=True)
         assert patched.returncode == 0, patched.stdout + patched.stderr
-    built = run(["make", "netlists", "layout"], folder)
+    built = run(["make", "netlists", "layout", "model"], folder)
     assert built.returncode == 0, built.stdout + built.stderr
     return folder
 

@@ -1,0 +1,439 @@
+"""Model bench: characterises the core at the corner, fits the Verilog-A model and compares its step with the transistors'."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).parent))
+from margin import margins  # noqa: E402
+from settle import settle_times  # noqa: E402
+from wrdata import MeasureError, read  # noqa: E402
+
+BENCHES = Path(__file__).parent
+TWO_PI = 2 * np.pi
+
+# photodiode and wire of the benches
+PHOTODIODE_C = 5e-12
+PHOTODIODE_R = 50e6
+WIRE_C = 50e-15
+
+# the fit's band: the loop crosses over at 2 to 10 MHz, and above 100 MHz the OTA's phase wraps
+FIT_LOW_HZ = 10.0
+FIT_HIGH_HZ = 100e6
+
+# the loop's band, where the step's ringing is decided, counts five times in the fits
+LOOP_BAND_HZ = (100e3, 10e6)
+LOOP_WEIGHT = 5.0
+STRING_FIT_HIGH_HZ = 30e6
+
+OTA_NAMES = ["a0", "f1", "fz", "qz", "fp", "qp", "fr", "fa"]
+STRING_NAMES = ["cf", "cb", "rsw", "cspread"]
+
+# the string's own capacitance is spread over this many sections
+STRING_SECTIONS = 4
+OUTPUT_NAMES = ["g0", "g1", "fo1", "fo2", "co"]
+
+
+# ---------------------------------------------------------------- equations of the model
+
+def ota_response(params, frequency):
+    """Gm r0 = A0 / (1 + s/w1) * zero pair / pole pair * (1 - s/wr) / (1 + s/wa), as in model/bolmon.va."""
+    s = 1j * TWO_PI * np.asarray(frequency, dtype=float)
+    w1, wz, wp, wr, wa = (TWO_PI * params[name] for name in ("f1", "fz", "fp", "fr", "fa"))
+    zeros = 1 + s / (params["qz"] * wz) + (s / wz) ** 2
+    poles = 1 + s / (params["qp"] * wp) + (s / wp) ** 2
+    return params["a0"] / (1 + s / w1) * zeros / poles * (1 - s / wr) / (1 + s / wa)
+
+
+def output_admittance(params, frequency):
+    """Yo = g0 + g1 (s/wo1) / ((1 + s/wo1) (1 + s/wo2)) + s co, as in model/bolmon.va."""
+    s = 1j * TWO_PI * np.asarray(frequency, dtype=float)
+    wo1, wo2 = TWO_PI * params["fo1"], TWO_PI * params["fo2"]
+    return params["g0"] + params["g1"] * (s / wo1) / ((1 + s / wo1) * (1 + s / wo2)) + s * params["co"]
+
+
+def string_network(string, frequency, gate=0.0):
+    """V(sense) / V(out) with the sense node carrying only its capacitance and the gate, and the admittance that
+    the string, its force gate and the photodiode present at OUT. The string is STRING_SECTIONS equal sections of
+    rf / STRING_SECTIONS with cspread / STRING_SECTIONS at each inner node, and cf across the whole, as in
+    model/bolmon.va."""
+    s = 1j * TWO_PI * np.asarray(frequency, dtype=float)
+    count = len(s)
+    # unknowns: the inner nodes, then sense, then IN; OUT is driven at 1 V
+    size = STRING_SECTIONS + 1
+    sense, node_in = STRING_SECTIONS - 1, STRING_SECTIONS
+    matrix = np.zeros((count, size, size), dtype=complex)
+    source = np.zeros((count, size), dtype=complex)
+
+    def branch(first, second, admittance):
+        for one, other in ((first, second), (second, first)):
+            if one is None or one == "out":
+                continue
+            matrix[:, one, one] += admittance
+            if other == "out":
+                source[:, one] += admittance
+            elif other is not None:
+                matrix[:, one, other] -= admittance
+
+    section = STRING_SECTIONS / string["rf"] * np.ones(count)
+    previous = "out"
+    for index in range(STRING_SECTIONS):
+        branch(previous, index, section)
+        if index < STRING_SECTIONS - 1:
+            branch(index, None, s * string["cspread"] / STRING_SECTIONS)
+        previous = index
+    branch("out", sense, s * string["cf"])
+    branch(sense, None, s * (string["cb"] + gate))
+    branch(sense, node_in, np.full(count, 1 / string["rsw"]))
+    branch(node_in, None, 1 / PHOTODIODE_R + s * PHOTODIODE_C)
+    voltage = np.linalg.solve(matrix, source[..., None])[..., 0]
+    into = section * (1 - voltage[:, 0]) + s * string["cf"] * (1 - voltage[:, sense])
+    return voltage[:, sense], into
+
+
+def load_admittance(string, sampling, frequency):
+    """Admittance at OUT of the string with the sense node open, the photodiode, the sampling capacitor and its wire."""
+    s = 1j * TWO_PI * np.asarray(frequency, dtype=float)
+    return string_network(string, frequency)[1] + s * (sampling + WIRE_C)
+
+
+def loaded_gain(ota, string, sampling, frequency):
+    """The model's OTA gain on its load, Gm / (Yo + Yload)."""
+    return ota_response(ota, frequency) / ota["r0"] / (output_admittance(ota, frequency) + load_admittance(string, sampling, frequency))
+
+
+def string_beta(string, frequency, gate=0.0):
+    """V(sense) / V(out) of the string with its force gate and the photodiode, and the OTA's gate at the sense node."""
+    return string_network(string, frequency, gate)[0]
+
+
+def pair_roots(frequency, quality):
+    """Magnitudes in Hz of the two roots of 1 + s / (Q w) + (s / w)^2, equal for a complex pair, low one first."""
+    roots = np.roots([1 / (TWO_PI * frequency) ** 2, 1 / (quality * TWO_PI * frequency), 1])
+    return sorted(float(abs(root)) / TWO_PI for root in roots)
+
+
+def doublets(params):
+    """The non-dominant poles, each with the left-half-plane zero nearest to it in log frequency, lowest pole first."""
+    poles = sorted(pair_roots(params["fp"], params["qp"]) + [params["fa"]])
+    zeros = pair_roots(params["fz"], params["qz"])
+    found = []
+    for pole in poles:
+        if not zeros:
+            break
+        zero = min(zeros, key=lambda value: abs(np.log(value / pole)))
+        zeros.remove(zero)
+        found.append((pole, zero))
+    return found
+
+
+# ---------------------------------------------------------------- fits
+
+def weights(frequency):
+    inside = (frequency >= LOOP_BAND_HZ[0]) & (frequency <= LOOP_BAND_HZ[1])
+    return np.where(inside, LOOP_WEIGHT, 1.0)
+
+
+def fit_ota(frequency, gain):
+    """OTA parameters from its response on its load, fitted in log magnitude and phase from 10 Hz to 100 MHz."""
+    band = (frequency >= FIT_LOW_HZ) & (frequency <= FIT_HIGH_HZ)
+    if band.sum() < 50:
+        raise MeasureError("too few points in the OTA's fit band")
+    frequency, gain = frequency[band], gain[band]
+    a0 = abs(gain[0])
+    if a0 < 1e3:
+        raise MeasureError(f"the OTA's low-frequency gain is {a0:.3g}, too low to fit")
+    dominant = frequency[np.argmax(np.abs(gain) < a0 / np.sqrt(2))]
+
+    weight = weights(frequency)
+
+    def residual(logs):
+        ratio = ota_response(dict(zip(OTA_NAMES, np.exp(logs))), frequency) / gain
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)]) * np.tile(weight, 2)
+
+    best = None
+    # the pairs may be complex or split into real roots, so the fit starts from a small grid
+    for zero_hz in (2e6, 5e6, 1e7):
+        for spread in (1.5, 3.0):
+            for quality in (0.5, 1.0):
+                for rhp_hz in (3e7, 1e8):
+                    start = np.log([a0, dominant, zero_hz, quality, zero_hz * spread, quality, rhp_hz, 3 * rhp_hz])
+                    try:
+                        result = least_squares(residual, start, method="trf", max_nfev=2000)
+                    except (ValueError, FloatingPointError):
+                        continue
+                    if np.isfinite(result.cost) and (best is None or result.cost < best.cost):
+                        best = result
+    if best is None:
+        raise MeasureError("the OTA fit did not converge from any start")
+    params = dict(zip(OTA_NAMES, np.exp(best.x)))
+    error = residual(best.x) / np.tile(weight, 2)
+    params["fit_db"] = float(20 / np.log(10) * np.max(np.abs(error[: len(frequency)])))
+    params["fit_deg"] = float(np.degrees(np.max(np.abs(error[len(frequency):]))))
+    return params
+
+
+def fit_output(frequency, admittance):
+    """Output admittance parameters, fitted in log magnitude and phase from 1 Hz to 100 MHz."""
+    band = (frequency >= 1.0) & (frequency <= FIT_HIGH_HZ)
+    if band.sum() < 50:
+        raise MeasureError("too few points in the output admittance's fit band")
+    frequency, admittance = frequency[band], admittance[band]
+    if admittance[0].real <= 0:
+        raise MeasureError(f"the OTA's output conductance reads {admittance[0].real:.3g} S")
+
+    weight = weights(frequency)
+
+    def residual(logs):
+        ratio = output_admittance(dict(zip(OUTPUT_NAMES, np.exp(logs))), frequency) / admittance
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)]) * np.tile(weight, 2)
+
+    middle = float(np.median(np.abs(admittance[(frequency > 1e4) & (frequency < 1e6)])))
+    best = None
+    for low_hz in (1e2, 1e3):
+        for high_hz in (3e6, 1e7):
+            start = np.log([admittance[0].real, middle, low_hz, high_hz, 3e-12])
+            result = least_squares(residual, start, method="trf", max_nfev=2000)
+            if np.isfinite(result.cost) and (best is None or result.cost < best.cost):
+                best = result
+    error = residual(best.x) / np.tile(weight, 2)
+    params = dict(zip(OUTPUT_NAMES, np.exp(best.x)))
+    params["output_fit_db"] = float(20 / np.log(10) * np.max(np.abs(error[: len(frequency)])))
+    return params
+
+
+def fit_resistance(current, across):
+    """Rf and its voltage coefficient from the string's voltage at each current, I = V / (rf (1 + vc V)).
+
+    To second order V = V0 + rf I + vc rf^2 I^2, where V0 is what the string shows at zero current."""
+    if len(current) < 4 or np.any(np.diff(current) <= 0):
+        raise MeasureError("expected four or more rising currents")
+    curve, slope, _ = np.polyfit(current, across, 2)
+    if slope <= 0:
+        raise MeasureError(f"the string reads {slope:.3g} Ohm")
+    return slope, curve / slope ** 2
+
+
+def fit_string(frequency, beta, rf):
+    """Cf, the sense node's capacitance, the force gate's resistance and the string's spread capacitance, from
+    V(sense) / V(out) with the sense node open."""
+    band = (frequency >= 1e3) & (frequency <= STRING_FIT_HIGH_HZ)
+    if band.sum() < 20:
+        raise MeasureError("too few points in the string's fit band")
+    frequency, beta = frequency[band], beta[band]
+
+    def residual(logs):
+        string = {"rf": rf, **dict(zip(STRING_NAMES, np.exp(logs)))}
+        ratio = string_beta(string, frequency) / beta
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    result = least_squares(residual, np.log([1e-12, 0.1e-12, 700.0, 0.3e-12]), method="trf")
+    error = residual(result.x)
+    fitted = dict(zip(STRING_NAMES, np.exp(result.x)))
+    fitted["string_fit_db"] = float(20 / np.log(10) * np.max(np.abs(error[: len(frequency)])))
+    fitted["string_fit_deg"] = float(np.degrees(np.max(np.abs(error[len(frequency):]))))
+    return fitted
+
+
+# pulses at INN in the OTA bench: start, width and amplitude
+PULSE_WIDTH = 80e-9
+PULSES = [(0.3e-6 + 0.5e-6 * index, amplitude) for index, amplitude in enumerate([0.01, -0.01, 0.04, -0.04, 0.12, -0.12])]
+PULSE_SETTLE = 0.35e-6
+RAIL_STEPS = (3.3e-6, 4.8e-6, 6.3e-6)
+
+
+def compression(amplitude, linear):
+    """Large-signal gain over small-signal gain of a tanh pair with the given linear range."""
+    return np.tanh(amplitude / linear) * linear / amplitude
+
+
+def linear_range(time, out):
+    """The input pair's linear range for each sign of the input, from the OTA's output move after each pulse.
+
+    The loop is open, so the move is the first stage's charge on Cc1 and scales as tanh(v / linear)."""
+    moves = {}
+    for start, amplitude in PULSES:
+        before = np.interp(start - 10e-9, time, out)
+        after = np.interp(start + PULSE_WIDTH + PULSE_SETTLE, time, out)
+        moves[amplitude] = (before - after) / amplitude
+    found = {}
+    for sign, name in ((-1, "rise"), (1, "fall")):
+        small = moves[sign * 0.01]
+        if small <= 0:
+            raise MeasureError(f"a 10 mV pulse moves the output the wrong way ({small:.3g})")
+        ratios = np.array([moves[sign * level] / small for level in (0.04, 0.12)])
+        if np.any(ratios <= 0) or np.any(ratios > 1.1):
+            raise MeasureError(f"the {name} pulses give gain ratios {ratios}, neither a compression nor a pair")
+
+        def residual(logs):
+            linear = np.exp(logs[0])
+            return [compression(level, linear) / compression(0.01, linear) - ratio for level, ratio in zip((0.04, 0.12), ratios)]
+
+        # bounded to 5 mV to 2 V, since a pair that hardly compresses leaves the fit flat
+        found[name] = float(np.exp(least_squares(residual, [np.log(0.05)], bounds=(np.log(5e-3), np.log(2.0))).x[0]))
+    return found["rise"], found["fall"]
+
+
+def rails(time, out):
+    """The output levels at the end of the steps that drive it low and then high."""
+    low = np.interp(RAIL_STEPS[1] - 10e-9, time, out)
+    high = np.interp(RAIL_STEPS[2] - 10e-9, time, out)
+    if high - low < 0.5:
+        raise MeasureError(f"the output swings only from {low:.3g} to {high:.3g} V")
+    return low, high
+
+
+# ---------------------------------------------------------------- runs
+
+def deck(source, header, netlist):
+    """A bench deck with the corner's header and the cells' netlist in place of its includes of project netlists.
+
+    The header's parameters are repeated before .end, because ngspice keeps the last .param of a name."""
+    lines = [line for line in Path(source).read_text().splitlines() if not line.lower().startswith(".include ../")]
+    if lines[-1].lower() != ".end":
+        raise MeasureError(f"{source} does not end with .end")
+    params = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:-1], *params, ".end"]) + "\n"
+
+
+def simulate(folder, name, text):
+    """Runs one deck in the run folder; any ngspice error or bench Error line fails the bench."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
+    if code or bad:
+        raise MeasureError(f"{name}: ngspice returned {code}: {bad[:3]}")
+    return text
+
+
+def model_card(ota, string):
+    names = OTA_NAMES + ["r0"] + OUTPUT_NAMES + ["vout_op", "vos", "linear_rise", "linear_fall", "vout_min", "vout_max", "cin"]
+    ota_line = " ".join(f"{name}={ota[name]:.6g}" for name in names)
+    string_line = " ".join(f"{name}={string[name]:.6g}" for name in ["rf", "rf_vc"] + STRING_NAMES)
+    return f".model ota bolmon_ota {ota_line}\n.model string bolmon_string {string_line}\n"
+
+
+def settle_us(path):
+    time, columns = read(path, ["stim", "out"])
+    return [1e6 * value for value in settle_times(time, columns["stim"], columns["out"])]
+
+
+def error_pct(model, transistors):
+    """Relative error of the model's settling time against the transistors', on the slower edge of each."""
+    if transistors <= 0:
+        raise MeasureError(f"the transistors settle in {transistors:g} us")
+    return 100 * abs(model - transistors) / transistors
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"Error: {missing} is not set; the model bench runs under signoff")
+        return 1
+    try:
+        # OTA on its load, the string, the transistors' step
+        simulate(folder, "ota", deck(BENCHES / "model/ota.sp", header, netlist))
+        simulate(folder, "string", deck(BENCHES / "model/string.sp", header, netlist))
+        simulate(folder, "transistors", deck(BENCHES / "step.sp", header, netlist))
+        (folder / "step.txt").rename(folder / "step_transistor.txt")
+
+        frequency, ac = read(folder / "ota_ac.txt", ["gain_re", "gain_im", "beta_re", "beta_im", "gate_re", "gate_im"])
+        probed, zout = read(folder / "ota_zout.txt", ["out_re", "out_im", "probe_re", "probe_im"])
+        if len(probed) != len(frequency) or np.any(probed != frequency):
+            raise MeasureError("the two AC sweeps of the OTA do not share their frequencies")
+        gain = ac["gain_re"] + 1j * ac["gain_im"]
+        total = 1 / (zout["out_re"] + 1j * zout["out_im"])
+        sampling = float(np.median((-(zout["probe_re"] + 1j * zout["probe_im"]) / (1j * TWO_PI * frequency)).real))
+        gate = (ac["gate_re"] + 1j * ac["gate_im"]) / (1j * TWO_PI * frequency)
+
+        time, tran = read(folder / "ota_tran.txt", ["drive", "out"])
+        ota = {}
+        ota["linear_rise"], ota["linear_fall"] = linear_range(time, tran["out"])
+        ota["vout_min"], ota["vout_max"] = rails(time, tran["out"])
+        dc_out_op = tran["out"][0]
+
+        current, dc = read(folder / "string_dc.txt", ["out", "sense", "in", "ref"])
+        ota["vos"] = float(dc["sense"][0] - dc["ref"][0])
+        string = {}
+        string["rf"], string["rf_vc"] = fit_resistance(current, dc["out"] - dc["sense"])
+        used = current > 0.1 * current.max()
+        gate_dc = float(np.median((dc["sense"][used] - dc["in"][used]) / current[used]))
+        string.update(fit_string(frequency, ac["beta_re"] + 1j * ac["beta_im"], string["rf"]))
+
+        # output admittance left once the load is taken away, then the transadmittance on the DC load r0
+        # The transadmittance is fitted against the gain times the fitted admittance, so that errors of the
+        # two fits near the dominant pole cancel in the loaded gain rather than leave a slow doublet.
+        load = load_admittance(string, sampling, frequency)
+        ota.update(fit_output(frequency, total - load))
+        ota["r0"] = 1 / total[0].real
+        ota.update(fit_ota(frequency, gain * (output_admittance(ota, frequency) + load) * ota["r0"]))
+        ota["cin"] = float(np.median(gate.real[(frequency >= 1e5) & (frequency <= 1e7)]))
+        ota["vout_op"] = float(dc_out_op)
+
+        # the model on the same step
+        (folder / "params.spice").write_text(model_card(ota, string))
+        simulate(folder, "model", deck(BENCHES / "model/step.sp", header, netlist))
+        model_rise, model_fall = settle_us(folder / "step_model.txt")
+        rise, fall = settle_us(folder / "step_transistor.txt")
+
+        # the model's own figures
+        loaded = loaded_gain(ota, string, sampling, frequency)
+        ota_margin, ota_crossing = min(margins(frequency, loaded))
+        loop = loaded * string_beta(string, frequency, ota["cin"])
+        loop_margin, loop_crossing = min(margins(frequency, loop))
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"Error: {error}")
+        return 1
+
+    print(f"model_a0_db = {20 * np.log10(ota['a0']):.4g}")
+    print(f"model_loaded_a0_db = {20 * np.log10(abs(loaded[0])):.4g}")
+    print(f"model_f1_hz = {ota['f1']:.4g}")
+    print(f"model_fz_mhz = {ota['fz'] / 1e6:.4g}")
+    print(f"model_qz = {ota['qz']:.4g}")
+    print(f"model_fp_mhz = {ota['fp'] / 1e6:.4g}")
+    print(f"model_qp = {ota['qp']:.4g}")
+    print(f"model_fr_mhz = {ota['fr'] / 1e6:.4g}")
+    print(f"model_fa_mhz = {ota['fa'] / 1e6:.4g}")
+    for number, (pole, zero) in enumerate(doublets(ota), 1):
+        print(f"model_doublet{number}_pole_mhz = {pole / 1e6:.4g}")
+        print(f"model_doublet{number}_zero_mhz = {zero / 1e6:.4g}")
+    print(f"model_fit_db = {ota['fit_db']:.3g}")
+    print(f"model_fit_deg = {ota['fit_deg']:.3g}")
+    print(f"model_r0_kohm = {ota['r0'] / 1e3:.4g}")
+    print(f"model_g1_us = {ota['g1'] * 1e6:.4g}")
+    print(f"model_co_pf = {ota['co'] * 1e12:.4g}")
+    print(f"model_output_fit_db = {ota['output_fit_db']:.3g}")
+    print(f"sampling_pf = {sampling * 1e12:.4g}")
+    print(f"model_vos_mv = {1e3 * ota['vos']:.4g}")
+    print(f"model_linear_rise_mv = {ota['linear_rise'] * 1e3:.4g}")
+    print(f"model_linear_fall_mv = {ota['linear_fall'] * 1e3:.4g}")
+    print(f"model_rf_kohm = {string['rf'] / 1e3:.6g}")
+    print(f"model_cf_pf = {string['cf'] * 1e12:.4g}")
+    print(f"model_cb_pf = {string['cb'] * 1e12:.4g}")
+    print(f"model_rsw_ohm = {string['rsw']:.4g}")
+    print(f"force_gate_dc_ohm = {gate_dc:.4g}")
+    print(f"model_cspread_pf = {string['cspread'] * 1e12:.4g}")
+    print(f"model_string_fit_db = {string['string_fit_db']:.3g}")
+    print(f"model_string_fit_deg = {string['string_fit_deg']:.3g}")
+    print(f"model_ota_crossover_mhz = {ota_crossing / 1e6:.4g}")
+    print(f"model_ota_pm_deg = {ota_margin:.4g}")
+    print(f"model_loop_crossover_mhz = {loop_crossing / 1e6:.4g}")
+    print(f"model_loop_pm_deg = {loop_margin:.4g}")
+    print(f"settle_transistor_us = {max(rise, fall):.5g}")
+    print(f"settle_model_us = {max(model_rise, model_fall):.5g}")
+    print(f"settle_error_pct = {error_pct(max(model_rise, model_fall), max(rise, fall)):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
