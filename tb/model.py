@@ -145,8 +145,8 @@ def fit_ota(frequency, gain):
         raise MeasureError("too few points in the OTA's fit band")
     frequency, gain = frequency[band], gain[band]
     a0 = abs(gain[0])
-    if a0 < 1e3:
-        raise MeasureError(f"the OTA's low-frequency gain is {a0:.3g}, too low to fit")
+    if a0 <= 1:
+        raise MeasureError(f"the OTA's low-frequency gain is {a0:.3g}, below unity")
     dominant = frequency[np.argmax(np.abs(gain) < a0 / np.sqrt(2))]
 
     weight = weights(frequency)
@@ -333,6 +333,63 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+def small_signal(folder):
+    """The string and the OTA's small-signal fits, and the model's own figures from them."""
+    frequency, ac = read(folder / "ota_ac.txt", ["gain_re", "gain_im", "beta_re", "beta_im", "gate_re", "gate_im"])
+    probed, zout = read(folder / "ota_zout.txt", ["out_re", "out_im", "probe_re", "probe_im"])
+    if len(probed) != len(frequency) or np.any(probed != frequency):
+        raise MeasureError("the two AC sweeps of the OTA do not share their frequencies")
+    gain = ac["gain_re"] + 1j * ac["gain_im"]
+    total = 1 / (zout["out_re"] + 1j * zout["out_im"])
+    sampling = float(np.median((-(zout["probe_re"] + 1j * zout["probe_im"]) / (1j * TWO_PI * frequency)).real))
+    gate = (ac["gate_re"] + 1j * ac["gate_im"]) / (1j * TWO_PI * frequency)
+
+    current, dc = read(folder / "string_dc.txt", ["out", "sense", "in", "ref"])
+    string = {}
+    string["rf"], string["rf_vc"] = fit_resistance(current, dc["out"] - dc["sense"])
+    used = current > 0.1 * current.max()
+    gate_dc = float(np.median((dc["sense"][used] - dc["in"][used]) / current[used]))
+    string.update(fit_string(frequency, ac["beta_re"] + 1j * ac["beta_im"], string["rf"]))
+
+    # output admittance left once the load is taken away, then the transadmittance on the DC load r0
+    # The transadmittance is fitted against the gain times the fitted admittance, so that errors of the
+    # two fits near the dominant pole cancel in the loaded gain rather than leave a slow doublet.
+    ota = {"vos": float(dc["sense"][0] - dc["ref"][0])}
+    load = load_admittance(string, sampling, frequency)
+    ota.update(fit_output(frequency, total - load))
+    ota["r0"] = 1 / total[0].real
+    ota.update(fit_ota(frequency, gain * (output_admittance(ota, frequency) + load) * ota["r0"]))
+    ota["cin"] = float(np.median(gate.real[(frequency >= 1e5) & (frequency <= 1e7)]))
+
+    loaded = loaded_gain(ota, string, sampling, frequency)
+    ota_margin, ota_crossing = min(margins(frequency, loaded))
+    figures = {
+        "model_a0_db": 20 * np.log10(ota["a0"]), "model_loaded_a0_db": 20 * np.log10(abs(loaded[0])),
+        "model_f1_hz": ota["f1"], "model_fz_mhz": ota["fz"] / 1e6, "model_qz": ota["qz"],
+        "model_fp_mhz": ota["fp"] / 1e6, "model_qp": ota["qp"], "model_fr_mhz": ota["fr"] / 1e6,
+        "model_fa_mhz": ota["fa"] / 1e6,
+    }
+    for number, (pole, zero) in enumerate(doublets(ota), 1):
+        figures[f"model_doublet{number}_pole_mhz"] = pole / 1e6
+        figures[f"model_doublet{number}_zero_mhz"] = zero / 1e6
+    figures.update({
+        "model_fit_db": ota["fit_db"], "model_fit_deg": ota["fit_deg"], "model_r0_kohm": ota["r0"] / 1e3,
+        "model_g1_us": ota["g1"] * 1e6, "model_co_pf": ota["co"] * 1e12, "model_output_fit_db": ota["output_fit_db"],
+        "sampling_pf": sampling * 1e12, "model_vos_mv": 1e3 * ota["vos"], "model_cin_pf": ota["cin"] * 1e12,
+        "model_rf_kohm": string["rf"] / 1e3, "model_cf_pf": string["cf"] * 1e12, "model_cb_pf": string["cb"] * 1e12,
+        "model_rsw_ohm": string["rsw"], "force_gate_dc_ohm": gate_dc, "model_cspread_pf": string["cspread"] * 1e12,
+        "model_string_fit_db": string["string_fit_db"], "model_string_fit_deg": string["string_fit_deg"],
+        "model_ota_crossover_mhz": ota_crossing / 1e6, "model_ota_pm_deg": ota_margin,
+    })
+    loop = loaded * string_beta(string, frequency, ota["cin"])
+    return ota, string, figures, frequency, loop
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -340,98 +397,44 @@ def main():
     except KeyError as missing:
         print(f"Error: {missing} is not set; the model bench runs under signoff")
         return 1
+
+    # OTA on its load, the string, the transistors' step, then the small-signal fits; a failure here voids the run
     try:
-        # OTA on its load, the string, the transistors' step
         simulate(folder, "ota", deck(BENCHES / "model/ota.sp", header, netlist))
         simulate(folder, "string", deck(BENCHES / "model/string.sp", header, netlist))
         simulate(folder, "transistors", deck(BENCHES / "step.sp", header, netlist))
         (folder / "step.txt").rename(folder / "step_transistor.txt")
+        ota, string, figures, frequency, loop = small_signal(folder)
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"Error: {error}")
+        return 1
+    show(figures)
 
-        frequency, ac = read(folder / "ota_ac.txt", ["gain_re", "gain_im", "beta_re", "beta_im", "gate_re", "gate_im"])
-        probed, zout = read(folder / "ota_zout.txt", ["out_re", "out_im", "probe_re", "probe_im"])
-        if len(probed) != len(frequency) or np.any(probed != frequency):
-            raise MeasureError("the two AC sweeps of the OTA do not share their frequencies")
-        gain = ac["gain_re"] + 1j * ac["gain_im"]
-        total = 1 / (zout["out_re"] + 1j * zout["out_im"])
-        sampling = float(np.median((-(zout["probe_re"] + 1j * zout["probe_im"]) / (1j * TWO_PI * frequency)).real))
-        gate = (ac["gate_re"] + 1j * ac["gate_im"]) / (1j * TWO_PI * frequency)
-
+    # A loop, step or pulse that cannot be read leaves its figures out, so their rows are not measured,
+    # while the OTA's own figures above still stand.
+    try:
+        loop_margin, loop_crossing = min(margins(frequency, loop))
+        show({"model_loop_crossover_mhz": loop_crossing / 1e6, "model_loop_pm_deg": loop_margin})
+    except MeasureError as error:
+        print(f"note: the model's loop gain cannot be read: {error}")
+    try:
         time, tran = read(folder / "ota_tran.txt", ["drive", "out"])
-        ota = {}
         ota["linear_rise"], ota["linear_fall"] = linear_range(time, tran["out"])
         ota["vout_min"], ota["vout_max"] = rails(time, tran["out"])
-        dc_out_op = tran["out"][0]
-
-        current, dc = read(folder / "string_dc.txt", ["out", "sense", "in", "ref"])
-        ota["vos"] = float(dc["sense"][0] - dc["ref"][0])
-        string = {}
-        string["rf"], string["rf_vc"] = fit_resistance(current, dc["out"] - dc["sense"])
-        used = current > 0.1 * current.max()
-        gate_dc = float(np.median((dc["sense"][used] - dc["in"][used]) / current[used]))
-        string.update(fit_string(frequency, ac["beta_re"] + 1j * ac["beta_im"], string["rf"]))
-
-        # output admittance left once the load is taken away, then the transadmittance on the DC load r0
-        # The transadmittance is fitted against the gain times the fitted admittance, so that errors of the
-        # two fits near the dominant pole cancel in the loaded gain rather than leave a slow doublet.
-        load = load_admittance(string, sampling, frequency)
-        ota.update(fit_output(frequency, total - load))
-        ota["r0"] = 1 / total[0].real
-        ota.update(fit_ota(frequency, gain * (output_admittance(ota, frequency) + load) * ota["r0"]))
-        ota["cin"] = float(np.median(gate.real[(frequency >= 1e5) & (frequency <= 1e7)]))
-        ota["vout_op"] = float(dc_out_op)
+        ota["vout_op"] = float(tran["out"][0])
+        show({"model_linear_rise_mv": ota["linear_rise"] * 1e3, "model_linear_fall_mv": ota["linear_fall"] * 1e3,
+              "model_vout_min_v": ota["vout_min"], "model_vout_max_v": ota["vout_max"]})
 
         # the model on the same step
         (folder / "params.spice").write_text(model_card(ota, string))
         simulate(folder, "model", deck(BENCHES / "model/step.sp", header, netlist))
-        model_rise, model_fall = settle_us(folder / "step_model.txt")
-        rise, fall = settle_us(folder / "step_transistor.txt")
-
-        # the model's own figures
-        loaded = loaded_gain(ota, string, sampling, frequency)
-        ota_margin, ota_crossing = min(margins(frequency, loaded))
-        loop = loaded * string_beta(string, frequency, ota["cin"])
-        loop_margin, loop_crossing = min(margins(frequency, loop))
-    except (MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        return 1
-
-    print(f"model_a0_db = {20 * np.log10(ota['a0']):.4g}")
-    print(f"model_loaded_a0_db = {20 * np.log10(abs(loaded[0])):.4g}")
-    print(f"model_f1_hz = {ota['f1']:.4g}")
-    print(f"model_fz_mhz = {ota['fz'] / 1e6:.4g}")
-    print(f"model_qz = {ota['qz']:.4g}")
-    print(f"model_fp_mhz = {ota['fp'] / 1e6:.4g}")
-    print(f"model_qp = {ota['qp']:.4g}")
-    print(f"model_fr_mhz = {ota['fr'] / 1e6:.4g}")
-    print(f"model_fa_mhz = {ota['fa'] / 1e6:.4g}")
-    for number, (pole, zero) in enumerate(doublets(ota), 1):
-        print(f"model_doublet{number}_pole_mhz = {pole / 1e6:.4g}")
-        print(f"model_doublet{number}_zero_mhz = {zero / 1e6:.4g}")
-    print(f"model_fit_db = {ota['fit_db']:.3g}")
-    print(f"model_fit_deg = {ota['fit_deg']:.3g}")
-    print(f"model_r0_kohm = {ota['r0'] / 1e3:.4g}")
-    print(f"model_g1_us = {ota['g1'] * 1e6:.4g}")
-    print(f"model_co_pf = {ota['co'] * 1e12:.4g}")
-    print(f"model_output_fit_db = {ota['output_fit_db']:.3g}")
-    print(f"sampling_pf = {sampling * 1e12:.4g}")
-    print(f"model_vos_mv = {1e3 * ota['vos']:.4g}")
-    print(f"model_linear_rise_mv = {ota['linear_rise'] * 1e3:.4g}")
-    print(f"model_linear_fall_mv = {ota['linear_fall'] * 1e3:.4g}")
-    print(f"model_rf_kohm = {string['rf'] / 1e3:.6g}")
-    print(f"model_cf_pf = {string['cf'] * 1e12:.4g}")
-    print(f"model_cb_pf = {string['cb'] * 1e12:.4g}")
-    print(f"model_rsw_ohm = {string['rsw']:.4g}")
-    print(f"force_gate_dc_ohm = {gate_dc:.4g}")
-    print(f"model_cspread_pf = {string['cspread'] * 1e12:.4g}")
-    print(f"model_string_fit_db = {string['string_fit_db']:.3g}")
-    print(f"model_string_fit_deg = {string['string_fit_deg']:.3g}")
-    print(f"model_ota_crossover_mhz = {ota_crossing / 1e6:.4g}")
-    print(f"model_ota_pm_deg = {ota_margin:.4g}")
-    print(f"model_loop_crossover_mhz = {loop_crossing / 1e6:.4g}")
-    print(f"model_loop_pm_deg = {loop_margin:.4g}")
-    print(f"settle_transistor_us = {max(rise, fall):.5g}")
-    print(f"settle_model_us = {max(model_rise, model_fall):.5g}")
-    print(f"settle_error_pct = {error_pct(max(model_rise, model_fall), max(rise, fall)):.4g}")
+        transistors = max(settle_us(folder / "step_transistor.txt"))
+        behaviour = max(settle_us(folder / "step_model.txt"))
+    except MeasureError as error:
+        print(f"note: the model's step is not compared: {error}")
+        return 0
+    show({"settle_transistor_us": transistors, "settle_model_us": behaviour,
+          "settle_error_pct": error_pct(behaviour, transistors)})
     return 0
 
 

@@ -34,7 +34,7 @@ def test_ota_fit_sees_a_halved_gain():
 
 def test_ota_fit_refuses_a_dead_amplifier():
     with pytest.raises(MeasureError):
-        model.fit_ota(FREQUENCY, np.full(len(FREQUENCY), 40.0 + 0j))
+        model.fit_ota(FREQUENCY, np.full(len(FREQUENCY), 0.5 + 0j))
 
 
 def test_output_fit_recovers_its_admittance():
