@@ -258,6 +258,17 @@ Model agreement at ss_cold, 160 kOhm range
      at its DC resistance within 10 %, and the row is met at every corner and
      range, at 0.4 to 2.6 % (2.6 % here).
 
+A faulty core voided the model bench
+  With the feed-forward mirror at half its ratio, the first model bench voided
+  three of its ten runs: the 40 kOhm range at ss no longer reached mid-scale,
+  and at ss_hot the step did not settle within its window. A void run gives no
+  figure at all, so the model's OTA margin, which had dropped to 11 to 46
+  degrees elsewhere, was not judged there, and signoff did not count the fault
+  as caught. The bench now voids a run only when a simulation or the
+  small-signal fit fails. A loop gain or a step that cannot be read leaves its
+  own figures out with a note, so the agreement row reads those runs as not
+  measured, while the OTA's margin is still printed.
+
 Output clamp on the dominant node
   With the OTA as a transadmittance, the dominant node carries the output
   current times r0, not the output level. Its clamp at the output limits held

@@ -118,17 +118,12 @@ def pair_roots(frequency, quality):
 
 
 def doublets(params):
-    """The non-dominant poles, each with the left-half-plane zero nearest to it in log frequency, lowest pole first."""
-    poles = sorted(pair_roots(params["fp"], params["qp"]) + [params["fa"]])
-    zeros = pair_roots(params["fz"], params["qz"])
-    found = []
-    for pole in poles:
-        if not zeros:
-            break
-        zero = min(zeros, key=lambda value: abs(np.log(value / pole)))
-        zeros.remove(zero)
-        found.append((pole, zero))
-    return found
+    """The two pole-zero doublets of the OTA on its load, lower first: the transadmittance's lowest non-dominant
+    pole and the output node's pole (fo2, where the inner Miller loops stop holding the output), each against one
+    root of the zero pair. A complex zero pair gives both doublets the same zero frequency."""
+    low = min(pair_roots(params["fp"], params["qp"]) + [params["fa"]])
+    poles = sorted([low, params["fo2"]])
+    return list(zip(poles, pair_roots(params["fz"], params["qz"])))
 
 
 # ---------------------------------------------------------------- fits

@@ -135,15 +135,13 @@ def test_error_pct_refuses_a_zero_time():
         model.error_pct(1.0, 0.0)
 
 
-def test_doublets_pair_each_pole_with_its_nearest_zero():
-    params = {"fp": 25e6, "qp": 0.25, "fa": 100e6, "fz": 5.5e6, "qz": 0.9}
+@pytest.mark.parametrize("output_pole", [3e6, 9e6])
+def test_doublets_in_order_of_their_poles(output_pole):
+    params = {"fp": 25e6, "qp": 0.25, "fa": 100e6, "fz": 5.5e6, "qz": 0.4, "fo2": output_pole}
     found = model.doublets(params)
-    poles = [pole for pole, _ in found]
-    assert poles == sorted(poles)
-    assert len(found) == 2
-    for pole, zero in found:
-        others = [value for value in model.pair_roots(5.5e6, 0.9) if value != zero]
-        assert all(abs(np.log(zero / pole)) <= abs(np.log(other / pole)) for other in others)
+    low, high = model.pair_roots(25e6, 0.25)
+    assert [pole for pole, _ in found] == pytest.approx(sorted([low, output_pole]))
+    assert [zero for _, zero in found] == pytest.approx(model.pair_roots(5.5e6, 0.4))
 
 
 def test_pair_roots_of_a_real_pair():

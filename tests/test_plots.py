@@ -148,20 +148,23 @@ def test_step_fails_without_the_model_run(tmp_path):
         plots.step(tmp_path, tmp_path)
 
 
-def test_step_fails_without_the_model_file(tmp_path):
+def model_run_without_model(tmp_path):
+    """Step runs whose slowest is ff_hot in the 40 kOhm range, and a model run there with the transistors only."""
     write_step_runs(tmp_path / plots.STEP_RUNS, {("ff_hot", 1): 1.5})
     folder = tmp_path / plots.MODEL_RUNS / "ff_hot_range_sel_1"
     folder.mkdir(parents=True)
     step_file(folder / "step_transistor.txt")
+    return folder
+
+
+def test_step_fails_without_the_model_file(tmp_path):
+    model_run_without_model(tmp_path)
     with pytest.raises(MeasureError, match="step_model.txt"):
         plots.step(tmp_path, tmp_path)
 
 
 def test_step_fails_on_a_swapped_stimulus(tmp_path):
-    write_step_runs(tmp_path / plots.STEP_RUNS, {("ff_hot", 1): 1.5})
-    folder = tmp_path / plots.MODEL_RUNS / "ff_hot_range_sel_1"
-    folder.mkdir(parents=True)
-    step_file(folder / "step_transistor.txt")
+    folder = model_run_without_model(tmp_path)
     time, stimulus, _, out = np.loadtxt(folder / "step_transistor.txt", unpack=True)
     np.savetxt(folder / "step_model.txt", np.column_stack([time, 1 - stimulus, time, out]))
     with pytest.raises(MeasureError, match="step_model.txt: expected one rising"):

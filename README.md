@@ -67,19 +67,21 @@ GDS by doc/layout_plot.py (`make doc/layout.png`, with KLayout's Python).
 
 ## Results
 
-The figures below come from one `make test` run on 2026-12-25, which ran
-`signoff run` on both configurations: every bench at the five corners of the
-specification, with the mismatch rows from the transfer bench's 40 fixed-seed
-samples at tt. In signoff/bolmon.toml every bench holds the drawn core from its
-C-only extraction and the bias cell and bias distribution from their
-schematics; signoff/bolmon_core.toml runs the transfer bench on the core's
-extraction with resistance. Noise is an estimate from .noise. bolmon ends in
-SIGNOFF OPEN, since the Verilog-A model's agreement is not built yet (see
-signoff/pending), and bolmon_core in SIGNOFF PASS. Forty samples give a rough
-sigma: 300 samples at tt of the schematic before the layout
-(`signoff sim signoff/bolmon.toml transfer --corner tt --samples 300`) gave
-1.25 mV against 1.57 mV from the first 40. Forty samples of the extracted core
-outside CI give 1.60 mV at ss_cold and 1.52 mV at ff_hot.
+The figures below come from `make test` in the CI run of this revision on a
+clean clone on 2026-12-25, which ran `signoff run` on both configurations:
+every bench at the five corners of the specification, with the mismatch rows
+from the transfer bench's 40 fixed-seed samples at tt. In signoff/bolmon.toml
+every bench holds the drawn core from its C-only extraction and the bias cell
+and bias distribution from their schematics; signoff/bolmon_core.toml runs the
+transfer bench on the core's extraction with resistance. Noise is an estimate
+from .noise. Both configurations end in SIGNOFF PASS, and signoff/pending
+lists nothing. signoff's table says "met on the schematic" for these rows
+because the bias cells are schematics; the core in them is its extraction.
+Forty samples give a rough sigma: 300 samples at tt of the schematic before
+the layout (`signoff sim signoff/bolmon.toml transfer --corner tt --samples
+300`) gave 1.25 mV against 1.57 mV from the first 40. Forty samples of the
+extracted core outside CI give 1.60 mV at ss_cold and 1.52 mV at ff_hot.
+doc/datasheet.rst gives the typical figures beside the worst.
 
 | Row | Limit | Worst | Where | Least to greatest | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -96,15 +98,16 @@ outside CI give 1.60 mV at ss_cold and 1.52 mV at ff_hot.
 | Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87006 V | ss_hot | 0.73354 to 0.87006 V | extracted core (C only) | met |
 | Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0011562 % | tt |  | extracted core (C only) | met |
 | Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99999 | ss_hot | 0.99999 to 1 | extracted core (C only) | met |
-| Settling time of the Verilog-A model against the transistor circuit | at most 15 % |  |  |  | not built | not measured |
+| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 2.6053 % | ss_cold range_sel=0 | 0.4003 to 2.6053 % | model against extracted core (C only) | met |
 | Open-loop DC gain, stretch | at least 110 dB | 102.29 dB | ff_hot range_sel=0 | 102.29 to 107.39 dB | extracted core (C only) | missed (stretch) |
 | Input offset sigma, stretch | at most 1.5 mV | 1.5826 mV | tt, sigma of 40 samples |  | extracted core (C only) | missed (stretch) |
 | Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 21.172 dB | ss_hot range_sel=1 sampling=0 | 21.172 to 31.18 dB | extracted core (C only) | met |
 | Settling to 0.1 % of full scale after a full-scale current step, sampling capacitor off | at most 2 us | 1.5895 us | ss_cold range_sel=0 sampling=0 | 0.61202 to 1.5895 us | extracted core (C only) | met |
 | Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5, at most 0.5 mV | 0.32279 mV | ff_hot | -0.27918 to 0.32279 mV | extracted core (C only) | met |
 | Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.20787 V | ss_cold | 0.20787 to 0.84298 V | extracted core (C only) | met |
+| Phase margin of the model's OTA on the step bench's load, fitted to the core at the corner | at least 60 deg | 70.313 deg | ff_cold range_sel=0 | 70.313 to 74.959 deg | model fitted to extracted core (C only) | met |
 
-The last four rows are the project's own. The same benches at eleven crossing
+The last five rows are the project's own. The same benches at eleven crossing
 corners outside CI (`make crossings`, extracted core) meet every row; their
 figures are in doc/crossings.rst.
 
@@ -136,8 +139,12 @@ OTA's gain, output impedance and pulse response on the step bench's load
 (tb/model/ota.sp), and the string's resistance and the offset from a DC sweep
 of the closed loop (tb/model/string.sp). It then runs the transistors and the
 model on the step bench's full-scale step and prints settle_error_pct, with
-the model's own figures: its OTA's crossover and phase margin, the doublets'
-frequencies and the loop's phase margin. Long records run on the fitted model
+the model's own figures: its OTA's crossover and phase margin on the step's
+load, the loop's phase margin, and the two doublets (the transadmittance's
+lowest non-dominant pole and the output node's pole, each against the zero
+pair). At tt the poles sit at 5.5 and 5.9 MHz against a complex zero pair at
+5.4 MHz in the 160 kOhm range, which is the double pole-zero cancellation seen
+from the model. Long records run on the fitted model
 (`make records`, doc/records.rst).
 
 ## Sign-off
@@ -184,7 +191,7 @@ file that is missing.
 
 `make test` runs the measurement scripts' tests and `make kelvin`, then
 `signoff run` on each configuration in signoff/, and prints signoff/pending. It
-takes about 11 minutes on 8 cores.
+takes about 12 minutes on 8 cores.
 
 `make crossings` runs the benches once at the crossing corners of
 tb/crossings.toml (outside CI) and writes doc/crossings.rst, failures too.
