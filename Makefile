@@ -1,7 +1,7 @@
 # BOLMON build and verification
 
 CELLS := bolmon_ota bolmon_fbnet bolmon_bias bolmon_biasdist
-BENCHES := transfer loop ota step noise startup
+BENCHES := transfer loop ota step noise startup headroom model
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -4,9 +4,6 @@
 .include ../build/netlist/bolmon_bias.spice
 .include ../build/netlist/bolmon_biasdist.spice
 
-.param range_sel=0
-.param ifs={5u + 15u*range_sel}
-
 * SENSE joined to INN as in bolmon
 xcore vdd 0 ref in sense sense out rng vbp vbpc vbn vbnc bolmon_core
 xbias vdd 0 iref bolmon_bias

@@ -40,6 +40,10 @@ if iref_ua < 2.5 or iref_ua > 10
   echo "Error: the bias is not running"
 end
 
+* a loop that does not hold its summing node at REF has no margin to read, so a row judges this
+let sense_mv = 1e3*(v(sense) - v(ref))
+echo "sense_mv = $&sense_mv"
+
 ac dec 100 0.1 1g
 let gain = -v(out)/v(inn)
 meas ac dc_gain_db find vdb(gain) at=0.1

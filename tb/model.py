@@ -25,9 +25,6 @@ WIRE_C = 50e-15
 FIT_LOW_HZ = 10.0
 FIT_HIGH_HZ = 100e6
 
-# the loop's band, where the step's ringing is decided, counts five times in the fits
-LOOP_BAND_HZ = (100e3, 10e6)
-LOOP_WEIGHT = 5.0
 STRING_FIT_HIGH_HZ = 30e6
 
 OTA_NAMES = ["a0", "f1", "fz", "qz", "fp", "qp", "fr", "fa"]
@@ -128,9 +125,9 @@ def doublets(params):
 
 # ---------------------------------------------------------------- fits
 
-def weights(frequency):
-    inside = (frequency >= LOOP_BAND_HZ[0]) & (frequency <= LOOP_BAND_HZ[1])
-    return np.where(inside, LOOP_WEIGHT, 1.0)
+def finite(residual):
+    """A fit's residual with the points that a trial step sent to infinity counted as far off, not as NaN."""
+    return np.nan_to_num(residual, nan=1e3, posinf=1e3, neginf=-1e3)
 
 
 def fit_ota(frequency, gain):
@@ -144,11 +141,9 @@ def fit_ota(frequency, gain):
         raise MeasureError(f"the OTA's low-frequency gain is {a0:.3g}, below unity")
     dominant = frequency[np.argmax(np.abs(gain) < a0 / np.sqrt(2))]
 
-    weight = weights(frequency)
-
     def residual(logs):
         ratio = ota_response(dict(zip(OTA_NAMES, np.exp(logs))), frequency) / gain
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)]) * np.tile(weight, 2)
+        return finite(np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)]))
 
     best = None
     # the pairs may be complex or split into real roots, so the fit starts from a small grid
@@ -166,7 +161,7 @@ def fit_ota(frequency, gain):
     if best is None:
         raise MeasureError("the OTA fit did not converge from any start")
     params = dict(zip(OTA_NAMES, np.exp(best.x)))
-    error = residual(best.x) / np.tile(weight, 2)
+    error = residual(best.x)
     params["fit_db"] = float(20 / np.log(10) * np.max(np.abs(error[: len(frequency)])))
     params["fit_deg"] = float(np.degrees(np.max(np.abs(error[len(frequency):]))))
     return params
@@ -181,11 +176,9 @@ def fit_output(frequency, admittance):
     if admittance[0].real <= 0:
         raise MeasureError(f"the OTA's output conductance reads {admittance[0].real:.3g} S")
 
-    weight = weights(frequency)
-
     def residual(logs):
         ratio = output_admittance(dict(zip(OUTPUT_NAMES, np.exp(logs))), frequency) / admittance
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)]) * np.tile(weight, 2)
+        return finite(np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)]))
 
     middle = float(np.median(np.abs(admittance[(frequency > 1e4) & (frequency < 1e6)])))
     best = None
@@ -195,7 +188,7 @@ def fit_output(frequency, admittance):
             result = least_squares(residual, start, method="trf", max_nfev=2000)
             if np.isfinite(result.cost) and (best is None or result.cost < best.cost):
                 best = result
-    error = residual(best.x) / np.tile(weight, 2)
+    error = residual(best.x)
     params = dict(zip(OUTPUT_NAMES, np.exp(best.x)))
     params["output_fit_db"] = float(20 / np.log(10) * np.max(np.abs(error[: len(frequency)])))
     return params
@@ -224,7 +217,7 @@ def fit_string(frequency, beta, rf):
     def residual(logs):
         string = {"rf": rf, **dict(zip(STRING_NAMES, np.exp(logs)))}
         ratio = string_beta(string, frequency) / beta
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+        return finite(np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)]))
 
     result = least_squares(residual, np.log([1e-12, 0.1e-12, 700.0, 0.3e-12]), method="trf")
     error = residual(result.x)
@@ -434,4 +427,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # a fit's trial steps reach extreme values, and numpy's warnings would land among the printed figures
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        sys.exit(main())

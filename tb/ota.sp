@@ -6,6 +6,7 @@
 
 .param range_sel=0
 .param sampling=0
+.param ifs={5u + 15u*range_sel}
 
 xcore vdd 0 ref in sense inn out rng vbp vbpc vbn vbnc bolmon_core
 xbias vdd 0 iref bolmon_bias
@@ -17,7 +18,8 @@ rref refsrc ref 1k
 vrng rngsrc 0 {range_sel*vdd}
 rrng rngsrc rng 1k
 
-* photodiode without current: IN keeps its capacitance and a DC path
+* photodiode at half scale, so the string's bottom and the range gates sit at REF as in the loop
+ipd in 0 {ifs/2}
 cpd in 0 5p
 rpd in 0 50meg
 
@@ -59,6 +61,8 @@ echo "iref_ua = $&iref_ua"
 if iref_ua < 2.5 or iref_ua > 10
   echo "Error: the bias is not running"
 end
+let out_dc = v(out)
+echo "out_dc = $&out_dc"
 ac dec 100 1 1g
 let gain = -v(out)/v(inn)
 let gain_re = real(gain)

@@ -2,13 +2,13 @@
 
 import argparse
 import datetime
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
+from model import simulate  # noqa: E402
 from settle import BAND, settling  # noqa: E402
 from wrdata import MeasureError, read  # noqa: E402
 
@@ -88,16 +88,6 @@ def cycle_settling(time, stimulus, out):
         stop = time[edges[number + 1]] if number + 1 < len(edges) else time[-1]
         found.append((1 if middle[index + 1] else -1, settling(time, out, start, stop - EDGE)))
     return found
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode or bad:
-        raise MeasureError(f"{name}: ngspice returned {result.returncode}: {bad[:3]}")
 
 
 def record(run, osdi):

@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 2400 -1030 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 2400 -970 0 0 {name=l58 lab=S8}
 C {devices/lab_pin.sym} 2380 -1000 0 0 {name=l59 lab=VSS}
 T {48 kOhm: degenerates M8 to about 17 uS, so that
-gm3 = 4 x 17 = 70 uS. It tracks the bias resistor
+gm3 = 6 x 17, about 100 uS. It tracks the bias resistor
 like the other gm} 2480 -1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -850 0 0 {name=M8 L=0.25 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -880 0 0 {name=l60 lab=S8}
