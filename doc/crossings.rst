@@ -14,13 +14,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - Status
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.9673, out_dc = 0.79963, crossings = 1, f_cross = 6.1352e+06 to 1.145e+07, pm_deg = 72.608, gain_margin_db = 13.833 to 17.896
-     - pm_deg at least 60 deg
+     - iref_ua = 3.9673, out_dc = 0.79963, crossings = 1, f_cross = 6.1449e+06 to 1.144e+07, pm_deg = 72.132, gain_margin_db = 13.755 to 18.157
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.9673, dc_gain_db = 108.89 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6831e+06 to 3.7679e+06, pm_deg = 64.439 (range_sel=1 sampling=1), gain_margin_db = 23.129 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 3.9673, sense_mv = -0.3702 (range_sel=1 sampling=0), dc_gain_db = 108.89 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6831e+06 to 3.7679e+06, pm_deg = 64.439 (range_sel=1 sampling=1), gain_margin_db = 23.129 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - step
@@ -44,13 +44,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - ota
-     - iref_ua = 6.3326, out_dc = 0.8004, crossings = 1, f_cross = 8.1639e+06 to 1.5947e+07, pm_deg = 70.1, gain_margin_db = 12.076 to 15.033
-     - pm_deg at least 60 deg
+     - iref_ua = 6.3326, out_dc = 0.8004, crossings = 1, f_cross = 7.8732e+06 to 1.5583e+07, pm_deg = 67.871, gain_margin_db = 12.7 to 16.965
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - loop
-     - iref_ua = 6.3326, dc_gain_db = 97.099 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.1739e+06 to 4.6643e+06, pm_deg = 57.949 (range_sel=1 sampling=1), gain_margin_db = 20.79 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 6.3326, sense_mv = 0.39965 (range_sel=0 sampling=0), dc_gain_db = 97.099 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.1739e+06 to 4.6643e+06, pm_deg = 57.949 (range_sel=1 sampling=1), gain_margin_db = 20.79 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - step
@@ -74,13 +74,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - ota
-     - iref_ua = 5.2459, out_dc = 0.79993, crossings = 1, f_cross = 1.3002e+07 to 2.0353e+07, pm_deg = 61.636, gain_margin_db = 10.437 to 13.63
-     - pm_deg at least 60 deg
+     - iref_ua = 5.2459, out_dc = 0.79992, crossings = 1, f_cross = 8.9019e+06 to 1.7142e+07, pm_deg = 65.799, gain_margin_db = 12.062 to 16.141
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - loop
-     - iref_ua = 5.2459, dc_gain_db = 103.51 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.3637e+06 to 5.2245e+06, pm_deg = 60.085 (range_sel=1 sampling=1), gain_margin_db = 19.817 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 5.2459, sense_mv = -0.074191 (range_sel=1 sampling=0), dc_gain_db = 103.51 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.3637e+06 to 5.2245e+06, pm_deg = 60.085 (range_sel=1 sampling=1), gain_margin_db = 19.817 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - step
@@ -104,13 +104,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - ota
-     - iref_ua = 6.7781, out_dc = 0.80044, crossings = 1, f_cross = 9.8755e+06 to 1.7335e+07, pm_deg = 68.696, gain_margin_db = 11.267 to 14.357
-     - pm_deg at least 60 deg
+     - iref_ua = 6.7781, out_dc = 0.80044, crossings = 1, f_cross = 7.6515e+06 to 1.5624e+07, pm_deg = 67.377, gain_margin_db = 12.575 to 16.529
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - loop
-     - iref_ua = 6.7781, dc_gain_db = 97.811 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.2767e+06 to 4.8645e+06, pm_deg = 56.006 (range_sel=1 sampling=1), gain_margin_db = 19.071 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 6.7781, sense_mv = 0.44163 (range_sel=0 sampling=0), dc_gain_db = 97.811 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.2767e+06 to 4.8645e+06, pm_deg = 56.006 (range_sel=1 sampling=1), gain_margin_db = 19.071 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - step
@@ -134,13 +134,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.6751, out_dc = 0.79955, crossings = 1, f_cross = 6.2467e+06 to 1.1411e+07, pm_deg = 72.1, gain_margin_db = 13.659 to 18.015
-     - pm_deg at least 60 deg
+     - iref_ua = 3.6751, out_dc = 0.79955, crossings = 1, f_cross = 6.258e+06 to 1.1405e+07, pm_deg = 71.836, gain_margin_db = 13.589 to 18.005
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.6751, dc_gain_db = 106.33 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6117e+06 to 3.6964e+06, pm_deg = 66.104 (range_sel=0 sampling=1), gain_margin_db = 23.459 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 3.6751, sense_mv = -0.45417 (range_sel=1 sampling=0), dc_gain_db = 106.33 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6117e+06 to 3.6964e+06, pm_deg = 66.104 (range_sel=0 sampling=1), gain_margin_db = 23.459 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - step
@@ -164,13 +164,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - ota
-     - iref_ua = 4.6896, out_dc = 0.7998, crossings = 1, f_cross = 5.5571e+06 to 1.0474e+07, pm_deg = 73.248, gain_margin_db = 14.363 to 18.62
-     - pm_deg at least 60 deg
+     - iref_ua = 4.6896, out_dc = 0.79979, crossings = 1, f_cross = 5.5771e+06 to 1.0469e+07, pm_deg = 72.967, gain_margin_db = 14.295 to 18.721
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - loop
-     - iref_ua = 4.6896, dc_gain_db = 103.96 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.5355e+06 to 3.4064e+06, pm_deg = 64.192 (range_sel=1 sampling=1), gain_margin_db = 23.61 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 4.6896, sense_mv = -0.20867 (range_sel=1 sampling=0), dc_gain_db = 103.96 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.5355e+06 to 3.4064e+06, pm_deg = 64.192 (range_sel=1 sampling=1), gain_margin_db = 23.61 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - step
@@ -194,13 +194,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.4605, out_dc = 0.79964, crossings = 1, f_cross = 6.0989e+06 to 1.062e+07, pm_deg = 77.172, gain_margin_db = 12.942 to 16.084
-     - pm_deg at least 60 deg
+     - iref_ua = 3.4605, out_dc = 0.79964, crossings = 1, f_cross = 5.5398e+06 to 1.0097e+07, pm_deg = 73.312, gain_margin_db = 14.069 to 18.462
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.4605, dc_gain_db = 104.09 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.4956e+06 to 3.3335e+06, pm_deg = 64.369 (range_sel=0 sampling=1), gain_margin_db = 23.147 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 3.4605, sense_mv = -0.36384 (range_sel=1 sampling=0), dc_gain_db = 104.09 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.4956e+06 to 3.3335e+06, pm_deg = 64.369 (range_sel=0 sampling=1), gain_margin_db = 23.147 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - step
@@ -224,13 +224,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - ota
-     - iref_ua = 4.0205, out_dc = 0.79982, crossings = 1, f_cross = 7.6913e+06 to 1.3468e+07, pm_deg = 73.347, gain_margin_db = 12.043 to 15.131
-     - pm_deg at least 60 deg
+     - iref_ua = 4.0205, out_dc = 0.79982, crossings = 1, f_cross = 6.7985e+06 to 1.2648e+07, pm_deg = 69.928, gain_margin_db = 13.171 to 17.571
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - loop
-     - iref_ua = 4.0205, dc_gain_db = 102.4 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8207e+06 to 4.0176e+06, pm_deg = 62.301 (range_sel=1 sampling=1), gain_margin_db = 22.332 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 4.0205, sense_mv = -0.18503 (range_sel=1 sampling=0), dc_gain_db = 102.4 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8207e+06 to 4.0176e+06, pm_deg = 62.301 (range_sel=1 sampling=1), gain_margin_db = 22.332 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - step
@@ -254,13 +254,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - ota
-     - iref_ua = 5.2411, out_dc = 0.80015, crossings = 1, f_cross = 6.1329e+06 to 1.1935e+07, pm_deg = 73.742, gain_margin_db = 13.143 to 16.149
-     - pm_deg at least 60 deg
+     - iref_ua = 5.2411, out_dc = 0.80014, crossings = 1, f_cross = 6.0389e+06 to 1.1738e+07, pm_deg = 69.938, gain_margin_db = 13.766 to 18.081
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - loop
-     - iref_ua = 5.2411, dc_gain_db = 99.547 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7865e+06 to 3.8118e+06, pm_deg = 58.51 (range_sel=1 sampling=1), gain_margin_db = 21.62 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 5.2411, sense_mv = 0.14314 (range_sel=0 sampling=0), dc_gain_db = 99.547 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7865e+06 to 3.8118e+06, pm_deg = 58.51 (range_sel=1 sampling=1), gain_margin_db = 21.62 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - step
@@ -284,13 +284,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - ota
-     - iref_ua = 4.336, out_dc = 0.79974, crossings = 1, f_cross = 9.9472e+06 to 1.5662e+07, pm_deg = 67.389, gain_margin_db = 11.544 to 14.796
-     - pm_deg at least 60 deg
+     - iref_ua = 4.336, out_dc = 0.79974, crossings = 1, f_cross = 7.0327e+06 to 1.3217e+07, pm_deg = 70.085, gain_margin_db = 13.166 to 17.426
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - loop
-     - iref_ua = 4.336, dc_gain_db = 105.37 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8564e+06 to 4.1447e+06, pm_deg = 63.795 (range_sel=1 sampling=1), gain_margin_db = 21.028 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 4.336, sense_mv = -0.26189 (range_sel=1 sampling=0), dc_gain_db = 105.37 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8564e+06 to 4.1447e+06, pm_deg = 63.795 (range_sel=1 sampling=1), gain_margin_db = 21.028 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - step
@@ -314,13 +314,13 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - ota
-     - iref_ua = 5.5586, out_dc = 0.80011, crossings = 1, f_cross = 7.0974e+06 to 1.3021e+07, pm_deg = 74.08, gain_margin_db = 12.518 to 15.626
-     - pm_deg at least 60 deg
+     - iref_ua = 5.5586, out_dc = 0.80011, crossings = 1, f_cross = 6.2497e+06 to 1.2199e+07, pm_deg = 71.092, gain_margin_db = 13.724 to 17.876
+     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - loop
-     - iref_ua = 5.5586, dc_gain_db = 100.46 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7828e+06 to 3.8624e+06, pm_deg = 60.928 (range_sel=1 sampling=1), gain_margin_db = 20.427 (range_sel=1 sampling=0)
-     - dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
+     - iref_ua = 5.5586, sense_mv = 0.10588 (range_sel=0 sampling=0), dc_gain_db = 100.46 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7828e+06 to 3.8624e+06, pm_deg = 60.928 (range_sel=1 sampling=1), gain_margin_db = 20.427 (range_sel=1 sampling=0)
+     - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - step

@@ -131,8 +131,8 @@ from .noise, since ngspice's devices are silent in transient.
      - extracted (C)
    * - OTA phase margin on its load (cancellation)
      - 60 deg min
-     - 71.9, 73.2 deg
-     - 64.6 deg
+     - 70.9, 71.8 deg
+     - 64.3 deg
      - ff_cold, light end
      - extracted (C)
    * - Settling to 0.1 % after a full-scale step
@@ -173,8 +173,8 @@ from .noise, since ngspice's devices are silent in transient.
      - extracted (C)
    * - Model settling against the transistors
      - 15 % max
-     - 2.0, 0.8 %
-     - 2.6 %
+     - 2.1, 1.0 %
+     - 3.1 %
      - ss_cold, 160 kOhm
      - model against extracted (C)
    * - Open-loop DC gain, stretch
@@ -215,10 +215,22 @@ from .noise, since ngspice's devices are silent in transient.
      - extracted (C)
    * - Model OTA phase margin on the step's load
      - 60 deg min
-     - 73.9, 72.0 deg
-     - 70.3 deg
-     - ff_cold, 160 kOhm
+     - 74.6, 71.7 deg
+     - 70.8 deg
+     - ss_hot, 40 kOhm
      - model fitted to extracted (C)
+   * - OUT in the ota bench, held at mid-scale
+     - 0.78 to 0.82 V
+     - 0.800 V
+     - 0.800 V
+     - every corner
+     - extracted (C)
+   * - SENSE against REF in the loop bench
+     - -5 to 5 mV
+     - -0.11, -0.11 mV
+     - 0.32 mV
+     - ff_hot, 160 kOhm
+     - extracted (C)
    * - Core area
      - none
      - 32,122 um2
@@ -226,8 +238,9 @@ from .noise, since ngspice's devices are silent in transient.
      - 285.5 by 112.5 um
      - drawn layout
 
-The five rows above the area are the project's own. They guard the load range,
-the systematic offset, the tail's headroom and the model's OTA. The area is
+The seven rows above the area are the project's own. They guard the load
+range, the systematic offset, the tail's headroom, the model's OTA, and the
+operating points at which the ota and loop benches read their margins. The area is
 bolmon_core.area_um2 from ``signoff run signoff/bolmon_core.toml``. The two
 stretch rows are missed and gate nothing. The same benches at eleven crossing
 corners outside CI meet every binding row (doc/crossings.rst). Forty samples
@@ -292,89 +305,89 @@ bench's full-scale step. Figures are from the same CI run.
    * - tt
      - 160 kOhm
      - 1.292 us
-     - 1.266 us
-     - 2.0 %
-     - 73.9 deg
-     - 63.2 deg
-     - 5.53 and 5.89 MHz against 5.41 MHz
+     - 1.264 us
+     - 2.1 %
+     - 74.6 deg
+     - 63.3 deg
+     - 5.46 and 6.25 MHz against 5.44 MHz
    * - tt
      - 40 kOhm
      - 0.884 us
-     - 0.876 us
-     - 0.8 %
-     - 72.0 deg
-     - 60.9 deg
-     - 5.71 and 6.34 MHz against 5.44 MHz
+     - 0.875 us
+     - 1.0 %
+     - 71.7 deg
+     - 60.3 deg
+     - 5.65 and 6.89 MHz against 5.56 MHz
    * - ss_cold
      - 160 kOhm
      - 1.529 us
-     - 1.489 us
-     - 2.6 %
-     - 74.5 deg
-     - 65.0 deg
-     - 5.43 and 5.90 MHz against 4.88 MHz
+     - 1.482 us
+     - 3.1 %
+     - 74.8 deg
+     - 65.2 deg
+     - 5.37 and 6.41 MHz against 4.97 MHz
    * - ss_cold
      - 40 kOhm
      - 1.122 us
-     - 1.112 us
-     - 0.9 %
-     - 72.4 deg
-     - 64.1 deg
-     - 5.63 and 6.41 MHz against 4.86 MHz
+     - 1.111 us
+     - 1.0 %
+     - 71.7 deg
+     - 63.6 deg
+     - 5.61 and 7.18 MHz against 5.04 MHz
    * - ss_hot
      - 160 kOhm
      - 1.280 us
-     - 1.275 us
-     - 0.4 %
-     - 75.0 deg
-     - 64.5 deg
-     - 4.27 and 4.59 MHz against 4.33 MHz
+     - 1.282 us
+     - 0.1 %
+     - 75.4 deg
+     - 64.7 deg
+     - 4.26 and 4.95 MHz against 4.39 MHz
    * - ss_hot
      - 40 kOhm
      - 1.220 us
-     - 1.214 us
-     - 0.5 %
-     - 71.3 deg
-     - 60.9 deg
-     - 4.45 and 5.00 MHz against 4.36 MHz
+     - 1.213 us
+     - 0.6 %
+     - 70.8 deg
+     - 60.4 deg
+     - 4.44 and 5.49 MHz against 4.47 MHz
    * - ff_cold
      - 160 kOhm
      - 0.955 us
-     - 0.937 us
-     - 1.9 %
-     - 70.3 deg
-     - 62.9 deg
-     - 7.84 and 8.20 MHz against 7.12 MHz
+     - 0.935 us
+     - 2.1 %
+     - 70.9 deg
+     - 63.0 deg
+     - 7.59 and 8.38 MHz against 7.07 MHz
    * - ff_cold
      - 40 kOhm
      - 0.626 us
-     - 0.621 us
-     - 0.8 %
-     - 71.9 deg
-     - 61.6 deg
-     - 8.00 and 8.68 MHz against 7.16 MHz
+     - 0.620 us
+     - 1.0 %
+     - 72.1 deg
+     - 61.0 deg
+     - 7.81 and 9.19 MHz against 7.25 MHz
    * - ff_hot
      - 160 kOhm
      - 1.030 us
-     - 1.003 us
-     - 2.6 %
-     - 72.3 deg
-     - 62.1 deg
-     - 5.86 and 6.13 MHz against 6.20 MHz
+     - 1.002 us
+     - 2.7 %
+     - 72.9 deg
+     - 62.2 deg
+     - 5.75 and 6.35 MHz against 6.16 MHz
    * - ff_hot
      - 40 kOhm
      - 0.673 us
-     - 0.664 us
-     - 1.4 %
-     - 73.1 deg
-     - 58.2 deg
-     - 5.99 and 6.55 MHz against 6.27 MHz
+     - 0.661 us
+     - 1.7 %
+     - 73.6 deg
+     - 57.6 deg
+     - 5.89 and 6.95 MHz against 6.31 MHz
 
 The doublets are the transadmittance's lowest non-dominant pole and the
 output node's pole, each against the zero pair, which is complex at every
-corner. The poles sit at 0.95 to 1.32 times the zero pair's frequency, which
+corner. The poles sit at 0.97 to 1.42 times the zero pair's frequency, which
 is the double pole-zero cancellation seen from the model. The transistors' loop bench gives 63.0 and
-61.0 degrees at tt against the model's 63.2 and 60.9.
+61.0 degrees at tt against the model's 63.3 and 60.3.
 
 ``make records`` runs the long records on the model fitted at tt and ss_cold:
 the transfer curve at 1024 points in each range and a 1 ms power-control cycle

@@ -242,6 +242,8 @@ Model agreement at ss_cold, 160 kOhm range
      the gain-bandwidth, is now read from 10, 40 and 120 mV pulses at INN
      (96 to 139 mV). This gave 20.0 %.
   4. Weighting the 100 kHz to 10 MHz band five times in both fits gave 20.3 %.
+     The weighting was taken out again after the fifth attempt, since it
+     changed nothing that the string's fix did not.
 
   After these, a 1 % step showed that the rest was linear: the transistors
   overshot by 26 mV per volt of step at 0.7 us and the model by 21. The
@@ -256,7 +258,7 @@ Model agreement at ss_cold, 160 kOhm range
      inner nodes (0.55 pF at ss_cold in the 160 kOhm range). V(SENSE) / V(OUT)
      fits within 0.02 dB and 0.16 degrees at every corner, the force gate fits
      at its DC resistance within 10 %, and the row is met at every corner and
-     range, at 0.4 to 2.6 % (2.6 % here).
+     range, at 0.1 to 3.1 % (3.1 % here) in the CI run.
 
 A faulty core voided the model bench
   With the feed-forward mirror at half its ratio, the first model bench voided

@@ -225,17 +225,18 @@ before its entries were added.
      - Fix or reason for none
      - Covered by
    * - M1
-     - The ota bench holds OUT at mid-scale with no photocurrent, so the
-       string's bottom and the range gates sit at 0.8 V in place of REF. At
-       ss_cold the force gate then reads 32.8 kOhm against 0.76 kOhm in the
-       closed loop, and the OTA's load differs from the loop's.
+     - The ota bench held OUT at mid-scale with no photocurrent, so the
+       string's bottom and the range gates sat at 0.8 V in place of REF. At
+       ss_cold the force gate then read 32.8 kOhm against 0.76 kOhm in the
+       closed loop, and the OTA's load differed from the loop's.
      - verification weak
-     - The model bench's OTA deck draws half-scale photocurrent, so its OTA
-       sees the loop's load at the loop's bias. The ota bench is kept as the
-       locked cancellation row's bench, at the light and heavy ends of the load
-       range.
-     - model_ota_margin (the model's OTA on the step bench's load, at least
-       60 degrees): 70.3 to 75.0 degrees.
+     - The ota bench and the model bench's OTA deck draw half-scale
+       photocurrent, so the OTA sees the loop's load at the loop's bias.
+       The cancellation row now reads 64.3 to 74.1 degrees, against 64.6 to
+       82.5 degrees before. The bench prints OUT at both ends of the load
+       range, and a row of the project's own holds it within 20 mV of
+       mid-scale.
+     - cancellation, ota_bias_point, model_ota_margin.
    * - M2
      - The feed-forward mirror at half its ratio, drawn in the schematic and
        the layout alike, passes DRC and LVS.
@@ -248,4 +249,15 @@ before its entries were added.
        scale (gain_ratio 4.04 to 4.53 on the rc extraction).
      - faults ff_mirror_half (cancellation) and ff_mirror_half_model
        (model_ota_margin).
+   * - M3
+     - On the faulty copy of M2, the loop bench read a passing 76 degrees at
+       ss in the 40 kOhm range while the loop no longer held SENSE at REF
+       (26 mV off, DC gain 32 dB). A margin read off the operating point
+       means nothing, and only the DC gain row showed it.
+     - verification weak
+     - The loop bench prints SENSE against REF at its operating point, and a
+       row of the project's own holds it within 5 mV (0.32 mV at most on the
+       clean core). On the faulty copy the row fails at ss in the 40 kOhm
+       range, and the ota bench's OUT sits 25 mV low at ss_cold.
+     - loop_regulation, ota_bias_point.
 

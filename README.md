@@ -91,23 +91,25 @@ doc/datasheet.rst gives the typical figures beside the worst.
 | Ratio of the range gains on the extracted array (signoff/bolmon_core.toml) | at least 3.98, at most 4.02 | 3.9985 | ff_cold | 3.9985 to 3.9989 | extracted core (R and C) | met |
 | Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.29 dB | ff_hot range_sel=0 | 102.29 to 107.39 dB | extracted core (C only) | met |
 | Phase margin of the transimpedance loop | at least 55 deg | 58.565 deg | ff_hot range_sel=1 | 58.565 to 64.843 deg | extracted core (C only) | met |
-| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 64.614 deg | ff_cold | 64.614 to 82.506 deg | extracted core (C only) | met |
+| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 64.333 deg | ff_cold | 64.333 to 74.124 deg | extracted core (C only) | met |
 | Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5292 us | ss_cold range_sel=0 | 0.62634 to 1.5292 us | extracted core (C only) | met |
 | Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 122.82 uV | ss_hot | 70.976 to 122.82 uV | estimate from .noise, extracted core | met |
 | Supply current with no input current | at most 160 uA | 147.42 uA | tt | 146.23 to 147.42 uA | extracted core (C only) | met |
 | Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87006 V | ss_hot | 0.73354 to 0.87006 V | extracted core (C only) | met |
 | Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0011562 % | tt |  | extracted core (C only) | met |
 | Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99999 | ss_hot | 0.99999 to 1 | extracted core (C only) | met |
-| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 2.6053 % | ss_cold range_sel=0 | 0.4003 to 2.6053 % | model against extracted core (C only) | met |
+| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 3.0868 % | ss_cold range_sel=0 | 0.11593 to 3.0868 % | model against extracted core (C only) | met |
 | Open-loop DC gain, stretch | at least 110 dB | 102.29 dB | ff_hot range_sel=0 | 102.29 to 107.39 dB | extracted core (C only) | missed (stretch) |
 | Input offset sigma, stretch | at most 1.5 mV | 1.5826 mV | tt, sigma of 40 samples |  | extracted core (C only) | missed (stretch) |
 | Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 21.172 dB | ss_hot range_sel=1 sampling=0 | 21.172 to 31.18 dB | extracted core (C only) | met |
 | Settling to 0.1 % of full scale after a full-scale current step, sampling capacitor off | at most 2 us | 1.5895 us | ss_cold range_sel=0 sampling=0 | 0.61202 to 1.5895 us | extracted core (C only) | met |
 | Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5, at most 0.5 mV | 0.32279 mV | ff_hot | -0.27918 to 0.32279 mV | extracted core (C only) | met |
 | Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.20787 V | ss_cold | 0.20787 to 0.84298 V | extracted core (C only) | met |
-| Phase margin of the model's OTA on the step bench's load, fitted to the core at the corner | at least 60 deg | 70.313 deg | ff_cold range_sel=0 | 70.313 to 74.959 deg | model fitted to extracted core (C only) | met |
+| Phase margin of the model's OTA on the step bench's load, fitted to the core at the corner | at least 60 deg | 70.827 deg | ss_hot range_sel=1 | 70.827 to 75.448 deg | model fitted to extracted core (C only) | met |
+| OUT in the ota bench, held at mid-scale by the DC-only feedback, both ends of the load range | at least 0.78, at most 0.82 V | 0.80032 V | ff_hot | 0.79972 to 0.80032 V | extracted core (C only) | met |
+| SENSE against REF in the loop bench at mid-scale, where the margins are read | at least -5, at most 5 mV | 0.32201 mV | ff_hot range_sel=0 | -0.2808 to 0.32201 mV | extracted core (C only) | met |
 
-The last five rows are the project's own. The same benches at eleven crossing
+The last seven rows are the project's own. The same benches at eleven crossing
 corners outside CI (`make crossings`, extracted core) meet every row; their
 figures are in doc/crossings.rst.
 
@@ -142,7 +144,7 @@ model on the step bench's full-scale step and prints settle_error_pct, with
 the model's own figures: its OTA's crossover and phase margin on the step's
 load, the loop's phase margin, and the two doublets (the transadmittance's
 lowest non-dominant pole and the output node's pole, each against the zero
-pair). At tt the poles sit at 5.5 and 5.9 MHz against a complex zero pair at
+pair). At tt the poles sit at 5.5 and 6.3 MHz against a complex zero pair at
 5.4 MHz in the 160 kOhm range, which is the double pole-zero cancellation seen
 from the model. Long records run on the fitted model
 (`make records`, doc/records.rst).
