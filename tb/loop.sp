@@ -6,6 +6,7 @@
 
 .param range_sel=0
 .param sampling=1
+.param frac=0.5
 .param ifs={5u + 15u*range_sel}
 
 xcore vdd 0 ref in sense inn out rng vbp vbpc vbn vbnc bolmon_core
@@ -22,8 +23,8 @@ rref refsrc ref 1k
 vrng rngsrc 0 {range_sel*vdd}
 rrng rngsrc rng 1k
 
-* photodiode at mid-scale
-ipd in 0 {ifs/2}
+* photodiode at a fraction of full scale
+ipd in 0 {frac*ifs}
 cpd in 0 5p
 rpd in 0 50meg
 
