@@ -13,7 +13,7 @@ from pathlib import Path
 # signoff sim arguments of each bench, one call per bench and corner
 BENCHES = {
     "ota": [],
-    "loop": ["--at", "range_sel=0,1", "--at", "sampling=0,1"],
+    "loop": ["--at", "range_sel=0,1", "--at", "sampling=0,1", "--at", "frac=0,0.5,1"],
     "step": ["--at", "range_sel=0,1", "--at", "sampling=0,1"],
     "transfer": ["--samples", "0"],
     "startup": [],
@@ -21,6 +21,9 @@ BENCHES = {
 }
 
 COMMAND = "make crossings"
+
+# a judged figure of a call that sweeps this parameter is shown at each of its values
+LEVEL = "frac"
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"\s*(error|fatal)\b", re.IGNORECASE)
 FIGURE_LIST = re.compile(r"\w+=\S+(, \w+=\S+)*")
@@ -297,7 +300,16 @@ def judge(corner, bench, runs, rows):
                 miss = f"{name} = {number(value)}" + (f" at {label}" if several and label else "") + f" ({bound_text(row)})"
                 if miss not in misses:
                     misses.append(miss)
-        if judging:
+        if judging and any(LEVEL in entry[2] for entry in found):
+            levels = {}
+            for entry in found:
+                levels.setdefault(entry[2].get(LEVEL), []).append(entry)
+            parts = []
+            for level, entries in sorted(levels.items(), key=lambda item: (item[0] is None, item[0] or 0)):
+                value, label, _ = worst(entries, judging[0][0])
+                parts.append(f"{number(value)} ({label})" if label else number(value))
+            shown.append(f"{name} = " + ", ".join(parts))
+        elif judging:
             value, label, _ = worst(found, judging[0][0])
             where = f" ({label})" if several and label and len({entry[0] for entry in found}) > 1 else ""
             shown.append(f"{name} = {number(value)}{where}")

@@ -6,6 +6,7 @@
 
 .param range_sel=0
 .param sampling=0
+.param iload=0
 .param ifs={5u + 15u*range_sel}
 
 xcore vdd 0 ref in sense inn out rng vbp vbpc vbn vbnc bolmon_core
@@ -28,6 +29,9 @@ rcs out cs {1m + (1 - sampling)*1e15}
 xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cwire out 0 50f
 
+* DC load that OUT sources besides the string's current
+iload out 0 {iload}
+
 * DC-only feedback that holds OUT at mid-scale (0.8 V); AC drives INN alone
 eshift shifted 0 out 0 1
 vshift shifted lowered 0.4
@@ -45,6 +49,8 @@ if iref_ua < 2.5 or iref_ua > 10
 end
 let out_dc = v(out)
 echo "out_dc = $&out_dc"
+let out_error_mv = 1e3*(v(out) - v(ref) - 0.4)
+echo "out_error_mv = $&out_error_mv"
 ac dec 100 1 1g
 let gain = -v(out)/v(inn)
 let gain_re = real(gain)
@@ -63,6 +69,8 @@ if iref_ua < 2.5 or iref_ua > 10
 end
 let out_dc = v(out)
 echo "out_dc = $&out_dc"
+let out_error_mv = 1e3*(v(out) - v(ref) - 0.4)
+echo "out_error_mv = $&out_error_mv"
 ac dec 100 1 1g
 let gain = -v(out)/v(inn)
 let gain_re = real(gain)

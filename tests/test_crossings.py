@@ -430,3 +430,33 @@ def test_schematic_cells_are_read_from_the_sim_logs(tmp_path):
     assert found == ["bolmon_bias, bolmon_biasdist", "bolmon_bias"]
     assert "bolmon_bias, bolmon_biasdist and, in other runs, bolmon_bias" in crossings.source_text(found)
     assert "did not say" in crossings.source_text([])
+
+
+# the loop at zero, mid and full scale
+
+LEVELS = {"loop": ["--at", "range_sel=0,1", "--at", "frac=0,0.5,1"]}
+
+
+def level_runs(margins):
+    """Loop runs at each range and input level; margins: {(range_sel, frac): pm_deg}."""
+    return {f"frac={frac:.1f} range_sel={range_sel:.1f}": ("iref_ua = 6.5\n", figure_text({"pm_deg": value}))
+            for (range_sel, frac), value in margins.items()}
+
+
+@pytest.mark.parametrize("low, high", [(61.0, 64.0), (64.0, 61.0)])
+def test_margin_shown_at_each_level(project, low, high):
+    margins = {(0, 0): 66.0, (1, 0): 65.0, (0, 0.5): 63.0, (1, 0.5): 62.5, (0, 1): low, (1, 1): high}
+    write_call(project, "ss_lowp_hot", "loop", level_runs(margins))
+    row = rows_of(project, LEVELS)[("ss_lowp_hot", "loop")]
+    worse = "range_sel=0" if low < high else "range_sel=1"
+    assert row.figures == ("iref_ua = 6.5, pm_deg = 65 (range_sel=1 frac=0), 62.5 (range_sel=1 frac=0.5), "
+                           f"61 ({worse} frac=1)")
+    assert row.met
+
+
+def test_miss_at_one_level_names_it(project):
+    margins = {(0, 0): 66.0, (1, 0): 65.0, (0, 0.5): 63.0, (1, 0.5): 62.5, (0, 1): 60.0, (1, 1): 53.9}
+    write_call(project, "ss_lowp_hot", "loop", level_runs(margins))
+    row = rows_of(project, LEVELS)[("ss_lowp_hot", "loop")]
+    assert row.status == "missed: pm_deg = 53.9 at range_sel=1 frac=1 (at least 55 deg)"
+    assert row.figures.endswith("53.9 (range_sel=1 frac=1)")

@@ -186,8 +186,7 @@ C {devices/lab_pin.sym} 3220 -170 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 3220 -200 0 0 {name=l79 lab=VSS}
 T {fixed pull-down, 8 VBN units (20 uA): takes a third
 of M12's current off M10, so gm3 falls to about 100 uS
-without less feed-forward current. At full scale, when
-OUT sources 20 uA, M10 keeps 21 uA at tt and 7 uA at ss_cold} 3280 -230 0 0 0.2 0.2 {}
+without less feed-forward current} 3280 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CLX model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -480 0 0 {name=l80 lab=OUT}
 C {devices/lab_pin.sym} 3200 -420 0 0 {name=l81 lab=VSS}
@@ -197,15 +196,65 @@ the next stage's capacitor comes and goes: its load spans
 and the feed-forward path's crossover stays low} 3280 -480 0 0 0.2 0.2 {}
 
 T {Compensation} 1240 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=OUT}
 C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=Y}
 C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
 T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF, inside the
-load range with CLX: gm1 = 171 uS and gmf = 3 gm1 give
-CL / 2, 2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
+load range with CLX: gmf = 3 gm1 gives CL / 2, 2.3 pF. We
+take 2.6 pF: the loop keeps 60 deg at full scale, where
+gm3 is highest, for 0.2 us more settling} 1240 -380 0 0 0.2 0.2 {}
 T {Cc2 = 1.35 pF. With gm2 = r gm3 the pole pair has
 Q^2 = CL / (r Cc2 (CL/Cc1 + 1 - 1/r)^2) without the
 parasitics; r is about 1.2 here (130 and 108 uS at tt)} 1540 -340 0 0 0.2 0.2 {}
+T {Class-AB control} 3940 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -1000 0 0 {name=MR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -1030 0 0 {name=l901 lab=VDD}
+C {devices/lab_pin.sym} 3980 -1000 0 0 {name=l902 lab=VBP}
+C {devices/lab_pin.sym} 4020 -970 0 0 {name=l903 lab=NR}
+C {devices/lab_pin.sym} 4020 -1000 0 0 {name=l904 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -850 0 0 {name=MRC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -880 0 0 {name=l905 lab=NR}
+C {devices/lab_pin.sym} 3980 -850 0 0 {name=l906 lab=VBPC}
+C {devices/lab_pin.sym} 4020 -820 0 0 {name=l907 lab=N}
+C {devices/lab_pin.sym} 4020 -850 0 0 {name=l908 lab=VDD}
+T {one VBP unit and its cascode (2.5 uA): the
+reference that a copy of M8 is held against.
+The cascode keeps N off the filtered VBP line,
+which N otherwise modulates near the knee} 4080 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -200 0 0 {name=MK L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -230 0 0 {name=l909 lab=N}
+C {devices/lab_pin.sym} 3980 -200 0 0 {name=l910 lab=G3}
+C {devices/lab_pin.sym} 4020 -170 0 0 {name=l911 lab=VSS}
+C {devices/lab_pin.sym} 4020 -200 0 0 {name=l912 lab=VSS}
+T {half of M9: copies half of M8's current, so
+the boost starts where M8 falls below two
+VBP units (5 uA at tt, 0.6 to 0.8 of its idle)} 4080 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -200 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 -230 0 0 {name=l913 lab=N}
+C {devices/lab_pin.sym} 4380 -200 0 0 {name=l914 lab=N}
+C {devices/lab_pin.sym} 4420 -170 0 0 {name=l915 lab=VSS}
+C {devices/lab_pin.sym} 4420 -200 0 0 {name=l916 lab=VSS}
+T {takes what MK leaves of the
+reference: nothing at idle} 4480 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4600 -600 0 0 {name=RF L=1100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 -630 0 0 {name=l917 lab=N}
+C {devices/lab_pin.sym} 4600 -570 0 0 {name=l918 lab=NF}
+C {devices/lab_pin.sym} 4580 -600 0 0 {name=l919 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -450 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 -480 0 0 {name=l920 lab=NF}
+C {devices/lab_pin.sym} 4700 -420 0 0 {name=l921 lab=VSS}
+T {1 MOhm and 3.2 pF (50 kHz): the boost follows
+the load, not the signal. Fast, it adds to gm3
+in the band of the nested Miller loops and takes
+their damping; at 200 kHz it cost 2 deg at full scale} 4780 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -200 0 0 {name=MB L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -230 0 0 {name=l922 lab=F}
+C {devices/lab_pin.sym} 4780 -200 0 0 {name=l923 lab=NF}
+C {devices/lab_pin.sym} 4820 -170 0 0 {name=l924 lab=VSS}
+C {devices/lab_pin.sym} 4820 -200 0 0 {name=l925 lab=VSS}
+T {6 x MD into F: M13 and so M12 carry the boost
+(36 times MD), so OUT sources 80 uA at
+ss_cold with M10 still on} 4880 -230 0 0 0.2 0.2 {}
