@@ -147,6 +147,46 @@ DC gain of 90.7 to 93.1 dB at four crossings
   0.17 V at sf_cold. A longer feed-forward mirror (M12 and M13 at L = 1) gave
   gain too but cut the cancellation to 46 degrees, so it was not taken.
 
+DC gain of 102.5 dB against the 110 dB stretch row
+  The loop bench gave 102.5 to 107.4 dB at mid-scale, lowest at ff_hot in the
+  160 kOhm range. An operating-point run with ac probes at X and Y split the
+  gain at ff_hot into 34.0 dB from the pair into X, 50.0 dB from M6 into Y and
+  18.5 dB from Y to OUT. At X the pair's own output resistance (0.24 MOhm at
+  L = 0.4) stood against about 50 MOhm from the cascoded load (estimated from
+  the operating point), so the first stage gave gm1 ro2 and no more. At Y,
+  ro6 (2.4 MOhm) sets the gain, and there is no room for a cascode under Y,
+  which sits at 0.33 V against M6's Vdsat of 0.19 V at sf_cold. The third
+  stage works into ro12, ro10 and ro10B in parallel (74 kOhm at ff_hot) and
+  was not changed.
+
+  We cascoded the pair's drains (M1C, M2C). CS less X, which the pair and the
+  cascode must share, is only 0.28 V at ff_hot and 0.24 V at fs_hot, so the
+  cascode gate VCP is taken from a replica of the pair's source: M1R at M1's
+  current density with its gate at INP, the drop on RCP and one cascode finger
+  (MCR), fed by one VBP unit and sunk by half a VBN unit. The pair's Vds then
+  follows the drop on RCP. Three sizes were run in turn on the loop, ota, step
+  and noise benches at the five corners:
+
+  1. Cascodes at 100/0.4 with RCP at 94 um gave 125.1 to 133.0 dB in the
+     160 kOhm range, but the cancellation fell from 66.1 to 61.8 degrees at
+     ff_cold, because of the cascodes' capacitance at the pair's drains.
+  2. Cascodes at 40/0.35 read 65.3 degrees, but the pair kept only 55 mV at
+     ss_cold, where the noise rose from 98 to 113 uV and the step took 1.72 us
+     in place of 1.52 us.
+  3. Cascodes at 40/0.3 in 5 um fingers, so that MCR is exactly one of them,
+     and RCP at 130 um. The pair has 0.08 V at ss_cold to 0.17 V at ff_hot,
+     and the cascodes keep 0.10 V at fs_hot.
+
+  With the third size the first stage gives 53 to 63 dB, and the loop bench
+  reads 117.2 to 133.6 dB over the five corners, both ranges and zero, half
+  and full scale, and 116.6 dB or more at the crossings. The cancellation is
+  66.2 degrees at ff_cold, the loop's phase margin 57.5 degrees at ff_hot at
+  full scale (57.5 before), the noise 123.1 uV at ss_hot (122.2 before) and the
+  slowest step 1.63 us (1.62 before). The systematic offset is now -0.03 to
+  +0.03 mV, since the pair's Vds no longer follows X against A. The supply
+  current at tt rises by 2.5 uA to 149.6 uA. These figures are from the
+  schematic, since the layout does not draw the new devices yet.
+
 Feedback network
 ----------------
 
@@ -340,5 +380,8 @@ AC sweep noise in the ota bench
   100 Hz was smooth, so the noise came from the sparse solver's pivot order,
   chosen at the 1 Hz start with the 1 GH and 1 F of the DC-only feedback. The
   bench still starts at 1 Hz, and tb/margin.py voids a run whose phase steps by
-  more than 45 degrees between points. The present circuit's sweeps are
-  smooth.
+  more than 45 degrees between points. While the pair's cascodes were sized,
+  the 100/0.4 variant's heavy sweep jumped again by up to 180 degrees near
+  0.3 to 0.7 MHz at ff_hot, and its ss_hot run was voided as well. With KLU
+  every corner was smooth.
+  The present circuit's sweeps are smooth with the default solver.

@@ -40,17 +40,66 @@ T {Input pair} 140 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -680 0 0 {name=l5 lab=CS}
 C {devices/lab_pin.sym} 180 -650 0 0 {name=l6 lab=INN}
-C {devices/lab_pin.sym} 220 -620 0 0 {name=l7 lab=A}
+C {devices/lab_pin.sym} 220 -620 0 0 {name=l7 lab=P1}
 C {devices/lab_pin.sym} 220 -650 0 0 {name=l8 lab=CS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -680 0 0 {name=l9 lab=CS}
 C {devices/lab_pin.sym} 580 -650 0 0 {name=l10 lab=INP}
-C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=X}
+C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=P2}
 C {devices/lab_pin.sym} 620 -650 0 0 {name=l12 lab=CS}
 T {W L = 80 um2 each for offset, weak inversion
 (gm1 about 171 uS at 10 uA), well at CS. L = 0.4 gives
 2 dB more DC gain at sf_hot than 0.35, and keeps the tail
 at 0.17 V at sf_cold, 1.62 V (0.45 left only 0.156 V)} 680 -700 0 0 0.2 0.2 {}
+
+T {Pair cascodes} 140 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -550 0 0 {name=M1C L=0.3 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -580 0 0 {name=l210 lab=P1}
+C {devices/lab_pin.sym} 180 -550 0 0 {name=l211 lab=VCP}
+C {devices/lab_pin.sym} 220 -520 0 0 {name=l212 lab=A}
+C {devices/lab_pin.sym} 220 -550 0 0 {name=l213 lab=CS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=M2C L=0.3 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -580 0 0 {name=l214 lab=P2}
+C {devices/lab_pin.sym} 580 -550 0 0 {name=l215 lab=VCP}
+C {devices/lab_pin.sym} 620 -520 0 0 {name=l216 lab=X}
+C {devices/lab_pin.sym} 620 -550 0 0 {name=l217 lab=CS}
+T {hold the pair's Vds at about the drop on RCP, so that
+ro1 and ro2 no longer set the gain at X. Eight 5 um fingers
+so that MCR is one of them. L = 0.3 lowers Vsg and so lifts
+VCP, which MBN needs (0.14 V at ff_hot); well at CS} 680 -580 0 0 0.2 0.2 {}
+
+T {Cascode bias} 4000 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -900 0 0 {name=MBR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4120 -930 0 0 {name=l218 lab=VDD}
+C {devices/lab_pin.sym} 4080 -900 0 0 {name=l219 lab=VBP}
+C {devices/lab_pin.sym} 4120 -870 0 0 {name=l220 lab=CSR}
+C {devices/lab_pin.sym} 4120 -900 0 0 {name=l221 lab=VDD}
+T {one VBP unit (2.5 uA)} 4180 -930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -700 0 0 {name=M1R L=0.4 W=25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4120 -730 0 0 {name=l222 lab=CSR}
+C {devices/lab_pin.sym} 4080 -700 0 0 {name=l223 lab=INP}
+C {devices/lab_pin.sym} 4120 -670 0 0 {name=l224 lab=VSS}
+C {devices/lab_pin.sym} 4120 -700 0 0 {name=l225 lab=CSR}
+T {replica of the pair's source, at M1's density with
+the 1.25 uA that MBN leaves, so CSR sits at CS} 4180 -730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4500 -800 0 0 {name=RCP L=130 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4500 -830 0 0 {name=l226 lab=CSR}
+C {devices/lab_pin.sym} 4500 -770 0 0 {name=l227 lab=DCP}
+C {devices/lab_pin.sym} 4480 -800 0 0 {name=l228 lab=VSS}
+T {about 130 kOhm: the pair's Vds, 0.08 V at ss_cold to
+0.17 V at ff_hot, while the cascodes keep 0.1 V at fs_hot} 4580 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -600 0 0 {name=MCR L=0.3 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -630 0 0 {name=l229 lab=DCP}
+C {devices/lab_pin.sym} 4480 -600 0 0 {name=l230 lab=VCP}
+C {devices/lab_pin.sym} 4520 -570 0 0 {name=l231 lab=VCP}
+C {devices/lab_pin.sym} 4520 -600 0 0 {name=l232 lab=CSR}
+T {one cascode finger at its current density} 4580 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -400 0 0 {name=MBN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -430 0 0 {name=l233 lab=VCP}
+C {devices/lab_pin.sym} 4480 -400 0 0 {name=l234 lab=VBN}
+C {devices/lab_pin.sym} 4520 -370 0 0 {name=l235 lab=VSS}
+C {devices/lab_pin.sym} 4520 -400 0 0 {name=l236 lab=VSS}
+T {half a VBN unit (1.25 uA)} 4580 -430 0 0 0.2 0.2 {}
 
 T {First-stage load, low-voltage cascode mirror} 140 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -147,8 +196,8 @@ C {devices/lab_pin.sym} 2020 -200 0 0 {name=l56 lab=VSS}
 T {W/L = 2 at 20 uA: gm2 of about 130 uS stays above gm3,
 since with gm2 below gm3 the inner Miller loops lose their
 damping as the load falls (they oscillated under 2 pF).
-Vgs6 meets A (Vgs3 plus the drop on R3), so the pair sees
-equal Vds. L = 8 for the stage's gain (ro6 sets Y)} 2080 -230 0 0 0.2 0.2 {}
+Vgs6 meets A (Vgs3 plus the drop on R3), so the cascodes
+see equal Vds. L = 8 for the stage's gain (ro6 sets Y)} 2080 -230 0 0 0.2 0.2 {}
 
 T {Third stage} 2340 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -1000 0 0 {name=R8 L=47 model=res_high_po_0p35 spiceprefix=X mult=1}
