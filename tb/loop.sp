@@ -45,16 +45,16 @@ end
 let sense_mv = 1e3*(v(sense) - v(ref))
 echo "sense_mv = $&sense_mv"
 
-ac dec 100 0.1 1g
+ac dec 100 0.001 1g
 let gain = -v(out)/v(inn)
-meas ac dc_gain_db find vdb(gain) at=0.1
+meas ac dc_gain_db find vdb(gain) at=0.001
 let tv = -v(sense)/v(inn)
 
 * Above some tens of MHz the gate at INN no longer outweighs the sense switch, and the voltage ratio alone
 * reads a loop gain that rises again; the current ratio and Middlebrook's formula take that loading out.
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
-ac dec 100 0.1 1g
+ac dec 100 0.001 1g
 let ti = i(vinj)/(1 - i(vinj))
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 

@@ -36,8 +36,10 @@ iload out 0 {iload}
 eshift shifted 0 out 0 1
 vshift shifted lowered 0.4
 lfb lowered inn 1g
-cfb inn drive 1
+cfb inn drive 1k
 vdrive drive 0 dc 0.4 ac 1
+
+.option klu
 
 .control
 * light end: 160 kOhm string, sampling capacitor off
@@ -51,7 +53,7 @@ let out_dc = v(out)
 echo "out_dc = $&out_dc"
 let out_error_mv = 1e3*(v(out) - v(ref) - 0.4)
 echo "out_error_mv = $&out_error_mv"
-ac dec 100 1 1g
+ac dec 100 0.01 1g
 let gain = -v(out)/v(inn)
 let gain_re = real(gain)
 let gain_im = imag(gain)
@@ -71,7 +73,7 @@ let out_dc = v(out)
 echo "out_dc = $&out_dc"
 let out_error_mv = 1e3*(v(out) - v(ref) - 0.4)
 echo "out_error_mv = $&out_error_mv"
-ac dec 100 1 1g
+ac dec 100 0.01 1g
 let gain = -v(out)/v(inn)
 let gain_re = real(gain)
 let gain_im = imag(gain)

@@ -34,8 +34,10 @@ xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 eshift shifted 0 out 0 1
 vshift shifted lowered 0.4
 lfb lowered inn 1g
-cfb inn drive 1
+cfb inn drive 1k
 vdrive drive 0 dc 0.4 ac 1 pwl(0u 0.4 0.3u 0.4 0.302u 0.41 0.382u 0.41 0.384u 0.4 0.8u 0.4 0.802u 0.39 0.882u 0.39 0.884u 0.4 1.3u 0.4 1.302u 0.44 1.382u 0.44 1.384u 0.4 1.8u 0.4 1.802u 0.36 1.882u 0.36 1.884u 0.4 2.3u 0.4 2.302u 0.52 2.382u 0.52 2.384u 0.4 2.8u 0.4 2.802u 0.28 2.882u 0.28 2.884u 0.4 3.3u 0.4 3.31u 0.7 4.8u 0.7 4.81u 0.1 6.3u 0.1)
+
+.option klu
 
 .control
 op
@@ -46,7 +48,7 @@ if iref_ua < 2.5 or iref_ua > 10
 end
 
 * gain, feedback factor with SENSE open, and the gate's admittance
-ac dec 50 1 300meg
+ac dec 50 0.01 300meg
 let gain = -v(out)/v(inn)
 let beta = v(sense)/v(out)
 let gate = -i(vdrive)/v(inn)
@@ -55,7 +57,7 @@ wrdata ota_ac.txt real(gain) imag(gain) real(beta) imag(beta) real(gate) imag(ga
 * impedance at OUT with the drive held, and the sampling capacitor's current
 alter vdrive acmag=0
 alter iout acmag=1
-ac dec 50 1 300meg
+ac dec 50 0.01 300meg
 wrdata ota_zout.txt real(v(out)) imag(v(out)) real(i(vprobe)) imag(i(vprobe))
 
 * 80 ns pulses of 10, 40 and 120 mV at INN show the input pair's compression, then 300 mV steps drive OUT
