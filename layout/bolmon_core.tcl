@@ -22,6 +22,7 @@ proc draw_part {top dev P R T ox oy} {
             via1 - via2 - via3 { sky130::${layer}_draw }
             tap     { sky130::subconn_draw }
             nring   { sky130::nwell_draw }
+            pring   { sky130::subconn_guard_draw }
             default { paint $layer }
         }
     }
@@ -309,7 +310,7 @@ set ota_size {
     M13  {w 5   l 0.5  nf 1}
     M8   {w 8   l 0.25 nf 8}
     M3C  {w 2   l 0.5  nf 4}
-    M3   {w 4   l 1    nf 1}
+    M3   {w 2   l 1    nf 2}
     M6   {w 4   l 8    nf 4}
     M9   {w 2   l 1    nf 1}
     M10  {w 4   l 1    nf 3}
@@ -399,58 +400,126 @@ proc draw_ota {ox oy} {
     set yvss 0.5
     set yvdd 83.2
 
-    # ---------------------------------------------------------------- R3 R14 R4: three alike, rings shared
-    # The heads of the top ends carry S3, S14 and S4 on three m2 tracks straight to the mirror sources.
+    # ---------------------------------------------------------------- R3 R14 R4 with a dummy at each end
+    # One row of rings shared, R3 and R4 on either side of R14. The top heads carry S3, S14 and S4 on m2 tracks
+    # straight to the mirror sources; the dummies' heads go to their rings.
     set rl [format %.2f $ota_degen_l]
-    set rcell ota_r1p41_[string map {. p} $rl]
+    set rcell ota_degen_[string map {. p} $rl]
     dict set dev $rcell [list res_high_po_1p41 [list l $rl]]
     set ryc [expr {1.245 + $rl / 2.0 + 2.855}]     ;# ring box bottom on y = 1.245
     set rhead [expr {$rl / 2.0 - 0.055}]           ;# inner end of each head's m1 (2.105 um long)
-    set col {14.8 19.1 23.4}                      ;# load columns: M3, M14, M4 under M3C, M14C, M4C
     set ys {S3 39.4 S14 40.1 S4 40.8}
-    foreach net {S3 S14 S4} i {0 1 2} {
-        set x [expr {1.5 + 2.54 * $i}]
+    set xs {}
+    foreach net {- S3 S14 S4 -} i {0 1 2 3 4} {
+        set x [expr {-2.7 + 2.54 * $i}]
         lappend P $rcell $x $ryc
         # bottom head to VSS, tying the ring on the way
         lappend R m1 [expr {$x - 0.4}] $yvss [expr {$x + 0.4}] [expr {$ryc - $rhead}]
         lappend R viali [expr {$x - 0.085}] [expr {$ryc - $rl / 2.0 - 2.73}] [expr {$x + 0.085}] [expr {$ryc - $rl / 2.0 - 2.56}]
-        set yt [dict get $ys $net]
-        lappend R {*}[apply $via via1 $x $yt]
-        lappend R {*}[apply $hw m2 [expr {$x - 0.3}] [expr {[lindex $col $i] + 0.845}] $yt 0.4]
+        if {$net eq "-"} {
+            lappend R m1 [expr {$x - 0.4}] [expr {$ryc + $rhead}] [expr {$x + 0.4}] [expr {$ryc + $rl / 2.0 + 2.76}]
+            lappend R viali [expr {$x - 0.085}] [expr {$ryc + $rl / 2.0 + 2.56}] [expr {$x + 0.085}] [expr {$ryc + $rl / 2.0 + 2.73}]
+        } else {
+            lappend R {*}[apply $via via1 $x [dict get $ys $net]]
+            dict set xs $net $x
+        }
     }
 
     # ---------------------------------------------------------------- load mirror and cascodes
-    # Three alike columns. Each mirror's drain rises in m3 to its cascode's source; the cascodes' drains A, F and X
-    # leave on long risers.
-    set ym 40.0                                   ;# mirror row
-    set yc 45.0                                   ;# cascode row
-    # The pair stands over the middle column. Its unit pitch leaves one finger place empty between units, and
-    # the long risers of A and X run up through those gaps, clear of every via1 column.
-    set xc [lindex $col 1]
-    set pp [expr {[dict get $size unit l] + 0.29}]
-    set up [expr {([dict get $size unit nf] + 1) * $pp}]
-    set xa [expr {$xc - $up}]                     ;# A riser
-    set xf $xc                                    ;# F, down to its channel
-    set xx [expr {$xc + $up}]                     ;# X riser
-    foreach s {S3 S14 S4} d {A3 F4 X4} out {A F X} x $col xr [list $xa $xf $xx] {
-        apply $mos M3 $x $ym 1 [list $d $s] [list $d 38.4 $s [dict get $ys $s]] {} 1 0
-        apply $mos M3C $x $yc 1 [list $d $out] [list $d 44.25 $out 45.35] {} 1 0
-        lappend R {*}[apply $vw m3 [expr {$x - 1.2}] 38.4 44.25 0.4]
-        lappend R {*}[apply $hw m2 [expr {$x - 1.4}] [expr {$x - 0.4}] 38.4 0.4]
-        lappend R {*}[apply $via via2 [expr {$x - 1.2}] 38.4] {*}[apply $via via2 [expr {$x - 1.2}] 44.25]
-        lappend R {*}[apply $via via2 $xr 45.35]
+    # Two rows of slots, each device split in halves on either side of the centre: M3 M4 M14 M14 M4 M3 with a
+    # dummy slot at each end. Every slot has its own diffusion, the mirror's gates below it and the cascode's
+    # above, and one ring goes round each row. The strips leave the rows in m1 toward the band between them, where
+    # m2 tracks join them; no metal crosses a channel. A rises at the centre, X on the right, F on the left.
+    set xc 19.1                                   ;# centre of the rows and of the pair
+    set ring {{x1 y1 x2 y2} { list pring $x1 $y1 $x2 $y2 }}
+    dict with size M3 {set wm $w; set lm $l; set nm [expr {$nf / 2}]}
+    dict with size M3C {set wc $w; set lc $l; set nc [expr {$nf / 2}]}
+    if {[dict get $size M3 nf] % 2 || [dict get $size M3C nf] % 2} { error "mirror and cascode need even nf" }
+    dict set dev ota_mirror [list nfet_01v8 [list w $wm l $lm nf $nm guard 0 topc 0]]
+    dict set dev ota_cascode [list nfet_01v8 [list w $wc l $lc nf $nc guard 0 botc 0]]
+    set pm [expr {$lm + 0.29}]; set pc [expr {$lc + 0.29}]
+    set hd [expr {max($nm * $pm, $nc * $pc) / 2.0 + 0.145}]     ;# half width of the wider slot's diffusion
+    set ps [expr {2 * $hd + 0.53}]                              ;# slot pitch
+    set ym [expr {38.9 - $wm / 2.0}]              ;# mirror row: channel top at 39.055, under the band
+    set yc [expr {44.9 + $wc / 2.0}]              ;# cascode row: channel bottom at 44.745, over the band
+    # band tracks (m2): sources of the mirrors, their drains (the cascodes' sources), the cascodes' drains
+    set tr {S3 39.4 S14 40.1 S4 40.8 A3 41.4 X4 42.0 F4 42.6 A 43.2 X 43.8 F 44.4}
+    set slots {- M3 M4 M14 M14 M4 M3 -}
+    set nets {M3 {S3 A3 A} M4 {S4 X4 X} M14 {S14 F4 F}}
+    set x0 [expr {$xc - 3.5 * $ps}]
+    set ydm [expr {$ym + $wm / 2.0 + 0.155}]; set ydc [expr {$yc - $wc / 2.0 - 0.155}]  ;# diffusion ends at the band
+    set ygm [expr {$ym - $wm / 2.0 - 0.12}]; set ygc [expr {$yc + $wc / 2.0 + 0.12}]   ;# gate pads
+    set rym [expr {$wm / 2.0 + 0.63}]; set ryc2 [expr {$wc / 2.0 + 0.63}]
+    foreach name $slots k {0 1 2 3 4 5 6 7} {
+        set x [expr {$x0 + $k * $ps}]
+        lappend P ota_mirror $x $ym ota_cascode $x $yc
+        if {$name eq "-"} {
+            lappend R m1 [expr {$x - $nm * $pm / 2.0 - 0.115}] [expr {$ym - $rym}] [expr {$x + $nm * $pm / 2.0 + 0.115}] [expr {$ydm - $wm + 0.1}]
+            lappend R m1 [expr {$x - $nc * $pc / 2.0 - 0.115}] [expr {$ydc + $wc - 0.1}] [expr {$x + $nc * $pc / 2.0 + 0.115}] [expr {$yc + $ryc2}]
+            continue
+        }
+        lassign [dict get $nets $name] s d o
+        # mirror strips up to S and D, source first toward the row's end
+        for {set j 0} {$j <= $nm} {incr j} {
+            set xj [expr {$x + ($j - $nm / 2.0) * $pm}]
+            set net [expr {($j % 2 == 0) == ($k < 4) ? $s : $d}]
+            lappend R m1 [expr {$xj - 0.115}] [expr {$ydm - 0.1}] [expr {$xj + 0.115}] [dict get $tr $net]
+            lappend R {*}[apply $via via1 $xj [dict get $tr $net]]
+            lappend span($net) $xj
+        }
+        # cascode strips down to D (the mirror's drain) and O, D on the outer strips
+        for {set j 0} {$j <= $nc} {incr j} {
+            set xj [expr {$x + ($j - $nc / 2.0) * $pc}]
+            set net [expr {($j % 2 == 0) == ($k < 4 || $nc % 2 == 0) ? $d : $o}]
+            lappend R m1 [expr {$xj - 0.115}] [dict get $tr $net] [expr {$xj + 0.115}] [expr {$ydc + 0.1}]
+            lappend R {*}[apply $via via1 $xj [dict get $tr $net]]
+            lappend span($net) $xj
+        }
     }
-    # mirror gates on A, cascode gates on VBNC
-    lappend R {*}[apply $hw m1 [expr {[lindex $col 0] - 0.48}] [expr {[lindex $col 2] + 0.48}] [expr {$ym + 2.12}] 0.23]
-    lappend R {*}[apply $hw m1 0.5 [expr {[lindex $col 2] + 1.415}] [expr {$yc + 1.12}] 0.23]
-    lappend T VBNC metal1 0.8 [expr {$yc + 1.12}]
-    lappend R {*}[apply $via via1 $xa [expr {$ym + 2.12}]] {*}[apply $via via2 $xa [expr {$ym + 2.12}]]
-    # F: from its cascode to the channel under the pair, then up the left side
-    set yfc 47.3
-    lappend R {*}[apply $vw m3 $xf 45.35 $yfc 0.4] {*}[apply $via via2 $xf $yfc]
-    lappend R {*}[apply $hw m2 7.8 [expr {$xf + 0.2}] $yfc 0.4]
+    # gate bars over the real slots: A under the mirrors, VBNC over the cascodes
+    set xg1 [expr {$x0 + $ps - $nm * $pm / 2.0 + $pm / 2.0 - $lm / 2.0 + 0.02}]
+    lappend R {*}[apply $hw m1 $xg1 [expr {2 * $xc - $xg1}] $ygm 0.23]
+    set xg1 [expr {$x0 + $ps - $nc * $pc / 2.0 + $pc / 2.0 - $lc / 2.0 + 0.02}]
+    lappend R {*}[apply $hw m1 $xg1 [expr {2 * $xc - $xg1}] $ygc 0.23]
+    lappend T VBNC metal1 [expr {$xc - $ps}] $ygc
+    # rings, strapped to VSS along the mirrors' bottom, up the left side and along the cascodes' top
+    set rx1 [expr {$x0 - $hd - 0.43}]; set rx2 [expr {2 * $xc - $rx1}]
+    lappend R {*}[apply $ring $rx1 [expr {$ym - $rym}] $rx2 [expr {$ym + $rym}]]
+    lappend R {*}[apply $ring $rx1 [expr {$yc - $ryc2}] $rx2 [expr {$yc + $ryc2}]]
+    foreach y [list [expr {$ym - $rym}] [expr {$yc + $ryc2}]] {
+        lappend R {*}[apply $hw m1 [expr {$rx1 - 0.115}] [expr {$rx2 + 0.115}] $y 0.23]
+        lappend R viali [expr {$rx1 + 0.3}] [expr {$y - 0.085}] [expr {$rx2 - 0.3}] [expr {$y + 0.085}]
+    }
+    lappend R {*}[apply $vw m1 $rx1 [expr {$ym - $rym - 0.115}] [expr {$yc + $ryc2 + 0.115}] 0.23]
+    foreach yr [list $ym $yc] h [list $rym $ryc2] {
+        lappend R viali [expr {$rx1 - 0.085}] [expr {$yr - $h + 0.3}] [expr {$rx1 + 0.085}] [expr {$yr + $h - 0.3}]
+    }
+    # VSS drop from the mirrors' strap to the rail, left of the rings
+    set xv 9.0
+    lappend R {*}[apply $hw m1 [expr {$xv - 0.2}] $rx1 [expr {$ym - $rym}] 0.4]
+    foreach y [list $yvss [expr {$ym - $rym}]] { lappend R {*}[apply $via via1 $xv $y] {*}[apply $via via2 $xv $y] }
+    lappend R {*}[apply $vw m3 $xv $yvss [expr {$ym - $rym}] 0.4]
+
+    # band tracks, and the risers: A at the centre, X right of the rings, F up the left side
+    set xac $xc
+    set xxo [expr {$rx2 + 1.0}]
+    set yfc [dict get $tr F]
+    dict for {net xs0} $xs { lappend span($net) $xs0 }
+    lappend span(A) $xac; lappend span(X) $xxo; lappend span(F) 7.8
+    dict for {net y} $tr {
+        set lo [tcl::mathfunc::min {*}$span($net)]; set hi [tcl::mathfunc::max {*}$span($net)]
+        lappend R {*}[apply $hw m2 [expr {$lo - 0.3}] [expr {$hi + 0.3}] $y 0.4]
+    }
+    lappend R {*}[apply $via via1 $xac $ygm] {*}[apply $via via2 $xac $ygm] {*}[apply $via via2 $xac [dict get $tr A]]
+    lappend R {*}[apply $via via2 $xxo [dict get $tr X]]
 
     # ---------------------------------------------------------------- input pair
+    # The pair's unit pitch leaves one finger place empty between units, and the risers of A and X that join its
+    # rows run up through those gaps, clear of every via1 column.
+    set pp [expr {[dict get $size unit l] + 0.29}]
+    set up [expr {([dict get $size unit nf] + 1) * $pp}]
+    set xa [expr {$xc - $up}]
+    set xx [expr {$xc + $up}]
     # Two rows of four five-finger units with a dummy finger at each end, ABBA over BAAB (A is M1 on INN with its
     # drain on A, B is M2 on INP with its drain on X), all in one well tied to CS. Units left of the centre have
     # their sources on the even strips, units right of it on the odd ones, so each row mirrors about the centre.
@@ -505,11 +574,14 @@ proc draw_ota {ox oy} {
         lappend R viali [expr {$x - 0.085}] [expr {$y - 0.635}] [expr {$x + 0.085}] [expr {$y - 0.465}]
         lappend R {*}[apply $via via1 $x $y]
     }
-    # rows joined by risers: A, X and CS down the middle, INN and INP on the left
+    # rows joined by risers: A, X and CS down the middle, INN and INP on the left; A and X on to the band below
     lassign [dict keys $rows] y2 y1
-    lappend R {*}[apply $vw m3 $xa [expr {$ym + 2.12}] [expr {$y1 - 4.4}] 0.4]
+    lappend R {*}[apply $vw m3 $xa [expr {$y2 - 4.4}] [expr {$y1 - 4.4}] 0.4]
+    lappend R {*}[apply $vw m3 $xac $ygm [expr {$y2 - 4.4}] 0.4] {*}[apply $via via2 $xac [expr {$y2 - 4.4}]]
     lappend R {*}[apply $via via2 $xa [expr {$y2 - 4.4}]] {*}[apply $via via2 $xa [expr {$y1 - 4.4}]]
-    lappend R {*}[apply $vw m3 $xx 6.42 [expr {$y1 - 3.0}] 0.4]
+    lappend R {*}[apply $vw m3 $xx [expr {$y2 - 3.0}] [expr {$y1 - 3.0}] 0.4]
+    lappend R {*}[apply $vw m3 $xxo 6.42 [expr {$y2 - 3.0}] 0.4] {*}[apply $via via2 $xxo [expr {$y2 - 3.0}]]
+    lappend R {*}[apply $hw m2 $pr [expr {$xxo + 0.2}] [expr {$y2 - 3.0}] 0.4]
     lappend R {*}[apply $via via2 $xx [expr {$y2 - 3.0}]] {*}[apply $via via2 $xx [expr {$y1 - 3.0}]]
     set xcs $xc
     lappend R {*}[apply $vw m3 $xcs [expr {$y2 + 3.3}] 78.5 0.4]
@@ -578,9 +650,9 @@ proc draw_ota {ox oy} {
     lappend R {*}[apply $via via1 $xg3 [expr {$yn + 2.12}]] {*}[apply $via via2 $xg3 [expr {$yn + 2.12}]]
     lappend R {*}[apply $vw m3 $xg3 [expr {$yn + 2.12}] 26.5 0.4] {*}[apply $via via2 $xg3 26.5]
     # X onto the M6 gate bar, then across to the MIMs' bottom plates
-    lappend R {*}[apply $via via1 $xx [expr {$yn + 2.12}]] {*}[apply $via via2 $xx [expr {$yn + 2.12}]]
+    lappend R {*}[apply $via via1 $xxo [expr {$yn + 2.12}]] {*}[apply $via via2 $xxo [expr {$yn + 2.12}]]
     set yxc 16.5
-    lappend R {*}[apply $via via2 $xx $yxc] {*}[apply $hw m2 [expr {$xx - 0.2}] 60.2 $yxc 0.4]
+    lappend R {*}[apply $via via2 $xxo $yxc] {*}[apply $hw m2 [expr {$xxo - 0.2}] 60.2 $yxc 0.4]
     lappend R {*}[apply $via via2 60.0 $yxc] {*}[apply $hw m3 59.8 63.0 $yxc 0.4]
 
     # ---------------------------------------------------------------- M8 under R8

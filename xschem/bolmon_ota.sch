@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=A}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l14 lab=VBNC}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l15 lab=A3}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l17 lab=A3}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l18 lab=A}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l19 lab=S3}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l21 lab=X}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l22 lab=VBNC}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l23 lab=X4}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l25 lab=X4}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=A}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l27 lab=S4}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1020 -430 0 0 {name=l29 lab=F}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=VBNC}
 C {devices/lab_pin.sym} 1020 -370 0 0 {name=l31 lab=F4}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M14 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l33 lab=F4}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l34 lab=A}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l35 lab=S14}
