@@ -23,6 +23,7 @@ proc draw_part {top dev P R T ox oy} {
             tap     { sky130::subconn_draw }
             nring   { sky130::nwell_draw }
             pring   { sky130::subconn_guard_draw }
+            fillblock { tech unlock fillblock; paint fillblock; tech revert }
             default { paint $layer }
         }
     }
@@ -128,6 +129,8 @@ proc draw_fbnet {ox oy} {
     lassign $dn(rail) yr1 yr2
     lassign $up(bar) yb1 yb2
     lappend R m1 $xl1 $yr1 $xl2 $yb2  m1 $xr1 $yr1 $xr2 $yb2  m1 $xl1 $yr1 $xr2 $yr2
+    # the kit's fill block over the row and its rails, so that chip fill puts no floating metal over the units
+    lappend R fillblock $xl1 $yr1 $xr2 $yb2
     # substrate taps (psc, li1, mcon) under the rails
     foreach {tx1 ty1 tx2 ty2} [list [expr {$ax - 1.785}] [expr {$ay - 4.885}] [expr {$ax - 1.615}] [expr {$yt + 0.7}] \
                                    [expr {$xr + 1.615}] [expr {$ay - 4.885}] [expr {$xr + 1.785}] [expr {$yt + 0.7}] \
@@ -339,9 +342,16 @@ proc draw_ota {ox oy} {
                         M3C nfet M3 nfet M6 nfet M9 nfet M10 nfet M10B nfet} {
         set kind($name) $gen
     }
+    # Every via gets pads 0.06 um wider than the via on both of its metals. Magic reads the fill block back as
+    # obstructions around the metal, and its DRC then wants metal on every side of a via.
     set via {{layer x y} {
         set h [dict get {via1 0.13 via2 0.14 via3 0.16} $layer]
-        list $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        set g [expr {$h + 0.06}]
+        set out {}
+        foreach metal [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $layer] {
+            lappend out $metal [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+        }
+        lappend out $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }}
     set hw {{layer x1 x2 y h} { list $layer $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}] }}
     set vw {{layer x y1 y2 w} { list $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }}
@@ -567,6 +577,8 @@ proc draw_ota {ox oy} {
     }
     # the well and its tap ring, tied to CS on the left side
     set rb [list [expr {$pl - 1.3}] 48.22 [expr {$pr + 1.3}] 73.5]
+    # fill block over the degeneration resistors, the mirror rows and the pair
+    lappend R fillblock -4.5 1.0 [expr {max($rx2, [lindex $rb 2]) + 0.5}] [expr {[lindex $rb 3] + 0.5}]
     lappend R nring {*}$rb
     foreach {yr order} $rows {
         set x [lindex $rb 0]; set y [expr {$yr + 3.3}]
@@ -613,6 +625,10 @@ proc draw_ota {ox oy} {
     lappend R {*}[apply $hw m1 $xv [expr {$x0 + 7.5 * $p + 0.48}] $ypad 0.23]
     lappend T VBP metal1 [expr {$xv + 0.3}] $ypad
     lassign [apply $mos M7C $x7c [apply $pad M7C] -1 {Y7 Y} {Y7 77.7 Y 79.3}] p x0
+    # M7C's strips carry no VDD, so its ring gets a strap of its own up to the rail
+    set yr7c [expr {[apply $pad M7C] + [dict get $size M7C w] / 2.0 + 0.655}]
+    lappend R m1 $x0 [expr {$yr7c - 0.145}] [expr {$x0 + [dict get $size M7C nf] * $p}] [expr {$yvdd - 0.3}]
+    lappend R viali [expr {$x0 + 0.3}] [expr {$yr7c - 0.085}] [expr {$x0 + [dict get $size M7C nf] * $p - 0.3}] [expr {$yr7c + 0.085}]
     lappend R {*}[apply $hw m2 [expr {$x7 + 1.0}] [expr {$x7c - 1.0}] 77.7 0.4]
     lappend T VBPC metal1 [expr {$x0 + 0.8}] $ypad
     set xwell [expr {$x7c + [apply $halfw M7C]}]
@@ -620,7 +636,8 @@ proc draw_ota {ox oy} {
     # F riser onto the M13/M12 gate bar; OUT leaves M12 up to the m4 channel
     set xfr [expr {$x12 + 0.4}]
     lappend R {*}[apply $vw m3 7.8 $yfc $ypad 0.4] {*}[apply $via via2 7.8 $yfc]
-    lappend R {*}[apply $via via1 7.8 $ypad] {*}[apply $via via2 7.8 $ypad]
+    # bare vias here: pads would come within 0.14 um of a strip of M12
+    lappend R via1 7.67 [expr {$ypad - 0.13}] 7.93 [expr {$ypad + 0.13}] via2 7.66 [expr {$ypad - 0.14}] 7.94 [expr {$ypad + 0.14}]
     set ych 87.9                                  ;# OUT channel (m4)
     lappend R {*}[apply $vw m3 $xfr $yo $ych 0.4] {*}[apply $via via2 $xfr $yo] {*}[apply $via via3 $xfr $ych]
 
@@ -649,11 +666,12 @@ proc draw_ota {ox oy} {
     set xg3 48.0
     lappend R {*}[apply $via via1 $xg3 [expr {$yn + 2.12}]] {*}[apply $via via2 $xg3 [expr {$yn + 2.12}]]
     lappend R {*}[apply $vw m3 $xg3 [expr {$yn + 2.12}] 26.5 0.4] {*}[apply $via via2 $xg3 26.5]
-    # X onto the M6 gate bar, then across to the MIMs' bottom plates
+    # X onto the M6 gate bar, then across to the top plates of Cc1 and Cc2
     lappend R {*}[apply $via via1 $xxo [expr {$yn + 2.12}]] {*}[apply $via via2 $xxo [expr {$yn + 2.12}]]
     set yxc 16.5
     lappend R {*}[apply $via via2 $xxo $yxc] {*}[apply $hw m2 [expr {$xxo - 0.2}] 60.2 $yxc 0.4]
-    lappend R {*}[apply $via via2 60.0 $yxc] {*}[apply $hw m3 59.8 63.0 $yxc 0.4]
+    lappend R {*}[apply $via via2 60.0 $yxc] {*}[apply $via via3 60.0 $yxc] {*}[apply $hw m3 59.7 60.5 $yxc 0.44]
+    lappend R {*}[apply $hw m4 59.8 64.5 $yxc 1.0]
 
     # ---------------------------------------------------------------- M8 under R8
     # M8 (l = 0.25) has its gate contacts on alternate ends, first finger below, so both gate bars are drawn here
@@ -664,6 +682,7 @@ proc draw_ota {ox oy} {
     dict set dev $r8cell [list res_high_po_0p35 [list l $r8l guard 0]]
     set yr8 [expr {$y8 + 5.095 + 0.62 + $r8l / 2.0 + 2.28}]
     lappend P $r8cell $x8 $yr8
+    lappend R fillblock [expr {$x8 - 1.2}] [expr {$yr8 - $r8l / 2.0 - 2.6}] [expr {$x8 + 1.2}] [expr {$yr8 + $r8l / 2.0 + 2.6}]
     apply $mos M8 $x8 $y8 1 {S8 G3} {S8 22.5 G3 26.5} {} 1 0
     set nf8 [dict get $size M8 nf]
     lappend R {*}[apply $hw m1 [expr {$xy - 0.2}] [expr {$x8 + ($nf8 / 2.0 - 0.5) * 0.54 + 0.145}] [expr {$y8 + 4.32}] 0.23]
@@ -677,6 +696,7 @@ proc draw_ota {ox oy} {
     set xr8 [expr {$x8 + $nf8 * 0.27 + 0.57}]     ;# right side of M8's ring
     lappend R {*}[apply $via via1 $x8 $ys8] {*}[apply $hw m2 [expr {$x8 - 0.2}] [expr {$xs8 + 0.2}] $ys8 0.4]
     lappend R {*}[apply $vw m2 $xs8 22.3 $ys8 0.4] {*}[apply $hw m2 $x8 [expr {$xs8 + 0.2}] 22.5 0.4]
+    lappend T S8 metal2 $xs8 23.0
     lappend R m1 [expr {$xr8 - 0.2}] 21.6 [expr {$xr8 + 0.2}] 22.7 viali [expr {$xr8 - 0.085}] 21.8 [expr {$xr8 + 0.085}] 21.97
     lappend R {*}[apply $via via1 $xr8 22.5]
     # VDD: R8's upper head to the rail
@@ -685,8 +705,9 @@ proc draw_ota {ox oy} {
     lappend R {*}[apply $vw m3 $xy 4.6 79.3 0.4] {*}[apply $via via2 $xy 4.6] {*}[apply $via via2 $xy 79.3]
 
     # ---------------------------------------------------------------- MIM capacitors
-    # Cc2 under Cc1 (bottom plates on X, joined), CBN under CLX (bottom plates on VSS, joined). Top plates are
-    # reached from the left, the top or the bottom: the right edge of each is its bottom plate's m4 strap.
+    # Cc2 under Cc1 with their top plates on X, joined, so that X sees no bottom plate's capacitance to the
+    # substrate. Their bottom plates are on Y and OUT, both reached in m3 from the left. CBN under CLX (bottom
+    # plates on VSS, joined). The right edge of each MIM is its bottom plate's m4 strap.
     foreach name {CC1 CC2 CLX CBN} {
         set w [dict get $ota_cap $name]
         set cc($name) ota_mim_[string map {. p} $w]
@@ -695,21 +716,21 @@ proc draw_ota {ox oy} {
     }
     set c1 62.5; set c2 [expr {$c1 + 2 * $hx(CC1) + 1.5}]
     set b 6.0
-    set yc2 [expr {$b + $hy(CC2)}];   set yc1 [expr {$b + 2 * $hy(CC2) + 1.0 + $hy(CC1)}]
+    set yc2 [expr {$b + $hy(CC2)}];   set yc1 [expr {$b + 2 * $hy(CC2) + 1.5 + $hy(CC1)}]
     set ybn [expr {$b + $hy(CBN)}];   set ylx [expr {$b + 2 * $hy(CBN) + 1.0 + $hy(CLX)}]
     lappend P $cc(CC2) [expr {$c1 + $hx(CC2)}] $yc2 $cc(CC1) [expr {$c1 + $hx(CC1)}] $yc1
     lappend P $cc(CBN) [expr {$c2 + $hx(CBN)}] $ybn $cc(CLX) [expr {$c2 + $hx(CLX)}] $ylx
-    lappend R m3 $c1 [expr {$yc2 + $hy(CC2)}] [expr {$c1 + 2 * $hx(CC2)}] [expr {$yc1 - $hy(CC1)}]
     lappend R m3 $c2 [expr {$ybn + $hy(CBN)}] [expr {$c2 + 2 * $hx(CLX)}] [expr {$ylx - $hy(CLX)}]
-    # Y onto Cc2's top plate from the left
-    lappend R {*}[apply $via via3 $xy 25.0] {*}[apply $hw m4 [expr {$xy - 0.3}] [expr {$c1 + 2.0}] 25.0 1.0]
-    # OUT: from the pull-downs onto Cc1 from the left, from Cc1 up to the channel, and down onto CLX
+    # Y onto Cc2's bottom plate above the G3 riser; X joins the top plates
+    lappend R {*}[apply $hw m3 [expr {$xy - 0.2}] [expr {$c1 + 1.0}] 29.0 0.4]
+    lappend R {*}[apply $vw m4 [expr {$c1 + $hx(CC2)}] $yc2 $yc1 2.0]
+    lappend T X metal4 [expr {$c1 + $hx(CC2)}] [expr {$yc2 + $hy(CC2) + 0.5}]
+    # OUT: from the pull-downs onto Cc1's bottom plate, from its strap up to the channel, and down onto CLX
     set yoc 50.0
     lappend R {*}[apply $vw m2 $xout 4.4 $yoc 0.4] {*}[apply $via via2 $xout $yoc]
-    lappend R {*}[apply $vw m3 $xout [expr {$yoc - 0.2}] [expr {$yoc + 1.0}] 0.4] {*}[apply $via via3 $xout [expr {$yoc + 0.8}]]
-    lappend R {*}[apply $hw m4 [expr {$xout - 0.3}] [expr {$c1 + 2.0}] [expr {$yoc + 0.8}] 1.0]
+    lappend R {*}[apply $hw m3 [expr {$xout - 0.2}] [expr {$c1 + 1.0}] $yoc 0.4]
     lappend R {*}[apply $hw m4 [expr {$xfr - 0.3}] [expr {$c2 + $hx(CLX)}] $ych 1.5]
-    lappend R {*}[apply $vw m4 [expr {$c1 + $hx(CC1)}] [expr {$yc1 + $hy(CC1) - 1.0}] $ych 2.0]
+    lappend R {*}[apply $vw m4 [expr {$c1 + 2 * $hx(CC1) - 0.26}] [expr {$yc1 + $hy(CC1) - 3.0}] $ych 1.0]
     lappend R {*}[apply $vw m4 [expr {$c2 + $hx(CLX) - 1.0}] [expr {$ylx + $hy(CLX) - 1.0}] $ych 2.0]
     lappend T OUT metal4 [expr {$c1 + $hx(CC1)}] $ych
     # VBNF: the channel under the MIMs onto CBN's top plate; VSS: CBN's bottom plate down to the rail
@@ -740,6 +761,7 @@ proc draw_ota {ox oy} {
         }
     }
     lappend R {*}[apply $vw m1 $xr0 [expr {$ybnf - 0.2}] [lindex $hd 1] 0.3] {*}[apply $via via1 $xr0 $ybnf]
+    lappend R fillblock [expr {$xr0 - 1.0}] [lindex $hd 0] [expr {$xr0 + 1.27 * ($nrbn - 1) + 1.0}] [lindex $hd 3]
     lappend R {*}[apply $hw m2 [expr {$xbnf - 0.2}] [expr {$xr0 + 0.2}] $ybnf 0.4]
     set xvbn [expr {$xr0 + 1.27 * ($nrbn - 1)}]
     lappend R {*}[apply $vw m1 $xvbn [expr {$ybnf - 0.2}] [lindex $hd 1] 0.3]

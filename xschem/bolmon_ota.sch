@@ -198,11 +198,11 @@ and the feed-forward path's crossover stays low} 3280 -480 0 0 0.2 0.2 {}
 
 T {Compensation} 1240 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=OUT}
-C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=X}
+C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=X}
+C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=Y}
-C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
+C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=X}
+C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=Y}
 T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF, inside the
 load range with CLX: gm1 = 171 uS and gmf = 3 gm1 give
 CL / 2, 2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
