@@ -11,7 +11,7 @@ MODEL := build/model/bolmon.osdi
 
 space := $(subst ,, )
 
-.PHONY: all netlists layout model kelvin fbnet benches crossings plots records test pytest signoff pending clean
+.PHONY: all netlists layout model kelvin gdscheck fbnet benches crossings plots records test pytest signoff pending clean
 
 all: netlists layout model benches
 
@@ -46,6 +46,10 @@ $(MODEL): model/bolmon.va
 kelvin: netlists layout
 	signoff extract signoff/bolmon_core.toml
 	python3 tb/kelvin.py build/extracted/bolmon_core.spice
+
+# checks of the built GDS that DRC and LVS can't make: rings tied, fill block, MIM plates
+gdscheck: layout
+	python3 layout/check_gds.py $(LAYOUT)
 
 doc/layout.png: $(LAYOUT) doc/layout_plot.py
 	$(PYTHON_EXE) doc/layout_plot.py $< $@

@@ -111,7 +111,7 @@ def check_rings(layout, cell, l2n, layer):
     return failures, count
 
 
-def check_fill_block(layout, cell):
+def check_fill_block(layout, cell, matched=MATCHED):
     """Every resistor body and every matched device's diffusion and poly lie under every fill-block layer."""
     failures = []
     blocks = []
@@ -121,9 +121,9 @@ def check_fill_block(layout, cell):
     parts = [("resistor body", polygon) for polygon in region(layout, cell, "polyres").merged().each()]
     if not parts:
         failures.append("no resistor body found")
-    found = {prefix: 0 for prefix in MATCHED}
+    found = {prefix: 0 for prefix in matched}
     for inst in cell.each_inst():
-        prefix = next((p for p in MATCHED if inst.cell.name.startswith(p)), None)
+        prefix = next((p for p in matched if inst.cell.name.startswith(p)), None)
         if prefix is None:
             continue
         found[prefix] += 1
