@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=A}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l14 lab=VBNC}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l15 lab=A3}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l17 lab=A3}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l18 lab=A}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l19 lab=S3}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l21 lab=X}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l22 lab=VBNC}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l23 lab=X4}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l25 lab=X4}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=A}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l27 lab=S4}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1020 -430 0 0 {name=l29 lab=F}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=VBNC}
 C {devices/lab_pin.sym} 1020 -370 0 0 {name=l31 lab=F4}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M14 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l33 lab=F4}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l34 lab=A}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l35 lab=S14}
@@ -246,11 +246,11 @@ and the feed-forward path's crossover stays low} 3280 -480 0 0 0.2 0.2 {}
 
 T {Compensation} 1240 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=OUT}
-C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=X}
+C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=X}
+C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=Y}
-C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
+C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=X}
+C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=Y}
 T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF, inside the
 load range with CLX: gmf = 3 gm1 gives CL / 2, 2.3 pF. We
 take 2.6 pF: the loop keeps 60 deg at full scale, where
