@@ -147,6 +147,76 @@ DC gain of 90.7 to 93.1 dB at four crossings
   0.17 V at sf_cold. A longer feed-forward mirror (M12 and M13 at L = 1) gave
   gain too but cut the cancellation to 46 degrees, so it was not taken.
 
+Offset sigma of 1.25 mV against a design target of 1.2 mV
+  The stretch row asks for 1.5 mV over the 40 fixed-seed samples at tt, and
+  we design for 1.2 mV over 300 samples so that the fixed draws do not decide
+  it. With the pair at 200/0.4 the schematic gave 1.25 mV over 300 samples and
+  1.57 mV over the first 40. SKY130's mismatch model varies only the threshold
+  of each transistor (5.86 mV um for pfet_01v8, 3.36 mV um for nfet_01v8) and
+  the sheet resistance of each poly resistor. So we ran the transfer deck's
+  operating point by hand at the same 300 seeds, which gives the bench's
+  offset to the microvolt, read each device's threshold shift and each
+  resistor's value, and fitted the offset to them by least squares. What the
+  fit leaves, 0.08 mV, is the bias cells, the output stage and the range
+  gates together.
+
+  ===================  ===========  ===========  ========  ========  ========
+  Term                 Sensitivity  Kit sigma    Expected  300       First 40
+  ===================  ===========  ===========  ========  ========  ========
+  Pair M1, M2          1.00         0.93 mV      0.92 mV   0.86 mV   1.00 mV
+  Mirror M3, M4        0.315        2.37 mV      0.75 mV   0.81 mV   1.01 mV
+  R3, R4               0.32 mV/%    0.45 %       0.14 mV   0.15 mV   0.14 mV
+  Tail MT              0.041        1.04 mV      0.04 mV   0.05 mV   0.04 mV
+  M7                   0.031        1.04 mV      0.03 mV   0.03 mV   0.03 mV
+  Cascodes M3C, M4C    0.009        2.37 mV      0.02 mV   0.02 mV   0.02 mV
+  M6                   0.060        0.30 mV      0.02 mV   0.02 mV   0.02 mV
+  Rest                                                     0.08 mV   0.11 mV
+  Total                                          1.20 mV   1.25 mV   1.57 mV
+  ===================  ===========  ===========  ========  ========  ========
+
+  The kit sigma is that of the difference between the two devices of a pair,
+  or of the one device. The
+  mirror's sensitivity is its degenerated gm over gm1, 55 uS over 173 uS, and
+  the feed-forward copy M14 adds nothing because the main path's gain sits
+  between it and the input. The first 40 draws run high on both the pair and
+  the mirror and are correlated (+0.16), so the 40-sample row reads 1.25 times
+  the 300-sample figure. Every change that lowers either big term also costs
+  OTA margin, so we judged each one by the ota bench's worst margin
+  (66.1 degrees at ff_cold before) and the loop bench's worst phase margin
+  (57.5 degrees at ff_hot, full scale, 40 kOhm range):
+
+  1. Pair at 200/0.8: the tail fell to 0.145 V at ss_cold and the ota bench
+     read 59.2 degrees.
+  2. Pair at 400/0.4: 54.8 degrees, although the tail rose to 0.241 V.
+  3. Pair at 240/0.4: 1.194 and 1.499 mV, 63.9 and 57.0 degrees. At 280/0.4
+     the margins were 61.8 and 56.5 degrees.
+  4. R3, R4 and R14 at L = 42, so the mirror's degenerated gm falls by a
+     tenth: 1.196 and 1.498 mV, but the systematic offset reached -0.51 mV
+     at ss_cold. With M6 at 14.5/8 it was -0.35 to +0.30 mV, at 64.4 and
+     56.4 degrees.
+  5. Steps 3 and 4 together: 1.135 and 1.423 mV, 62.1 and 55.9 degrees, and
+     the DC gain fell to 96.6 dB at ss_hot.
+  6. Pair at 200/0.5: 64.0 and 57.2 degrees, but the tail fell to 0.147 V
+     at the sf_cold crossing.
+  7. Pair at 240/0.45: 1.157 and 1.454 mV, 62.8 and 56.8 degrees, and the
+     tail at 0.164 V at sf_cold.
+
+  For every 0.1 mV taken off the 40-sample figure, the larger pair cost the
+  loop 0.6 to 0.75 degrees and the degeneration 1.5 degrees, while the ota
+  bench lost about 2.5 to 3 degrees either way. So we took step 7.
+  Its gm1 is 1.2 % higher (175 uS at tt), so Cc1 follows
+  Cc1 = CL gm1 / (gmf - gm1) and grows by 1.8 % to 34.3 um square, which
+  brings the loop back to 57.5 degrees (ota bench 62.8). The mirror and its
+  resistors are unchanged. Now the pair gives 0.80 mV and the mirror 0.74 mV
+  of an expected 1.10 mV.
+
+  ``signoff sim`` on the schematic now gives 1.157 mV over 300 samples and
+  1.454 mV over the row's 40. Every other row holds at the five corners. The
+  DC gain rose to 99.8 dB at ss_hot, the systematic offset reads -0.22 to
+  +0.27 mV, the noise 121 uV at ss_hot and the settling 1.55 us, and the
+  supply current is still 147 uA at tt. The extracted core has not been run
+  with these sizes.
+
 Feedback network
 ----------------
 

@@ -37,20 +37,21 @@ the tail keeps 0.15 V at ss_cold, 1.62 V;
 and the loads' input-referred noise power} 480 -930 0 0 0.2 0.2 {}
 
 T {Input pair} 140 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.45 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -680 0 0 {name=l5 lab=CS}
 C {devices/lab_pin.sym} 180 -650 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 220 -620 0 0 {name=l7 lab=A}
 C {devices/lab_pin.sym} 220 -650 0 0 {name=l8 lab=CS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.45 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -680 0 0 {name=l9 lab=CS}
 C {devices/lab_pin.sym} 580 -650 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=X}
 C {devices/lab_pin.sym} 620 -650 0 0 {name=l12 lab=CS}
-T {W L = 80 um2 each for offset, weak inversion
-(gm1 about 171 uS at 10 uA), well at CS. L = 0.4 gives
-2 dB more DC gain at sf_hot than 0.35, and keeps the tail
-at 0.17 V at sf_cold, 1.62 V (0.45 left only 0.156 V)} 680 -700 0 0 0.2 0.2 {}
+T {W L = 108 um2 each for an offset sigma of 0.80 mV
+(the load mirror adds 0.74), gm1 about 175 uS at 10 uA,
+well at CS. L = 0.45 for DC gain, and the tail keeps
+0.164 V at sf_cold, 1.62 V. W is held to 240 by the
+OTA margin at ff_cold (62.8 deg)} 680 -700 0 0 0.2 0.2 {}
 
 T {First-stage load, low-voltage cascode mirror} 140 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3C L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -197,15 +198,16 @@ the next stage's capacitor comes and goes: its load spans
 and the feed-forward path's crossover stays low} 3280 -480 0 0 0.2 0.2 {}
 
 T {Compensation} 1240 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=34.3 L=34.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -480 0 0 {name=l72 lab=OUT}
 C {devices/lab_pin.sym} 1300 -420 0 0 {name=l73 lab=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=Y}
 C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=X}
 T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF, inside the
-load range with CLX: gm1 = 171 uS and gmf = 3 gm1 give
-CL / 2, 2.3 pF; gm1 / Cc1 about 11.6 MHz} 1240 -380 0 0 0.2 0.2 {}
+load range with CLX: gmf = 3 gm1 gives CL / 2 at 171 uS.
+The larger pair's gm1 is 1.2 % higher, so Cc1 is 1.8 %
+larger (2.35 pF); gm1 / Cc1 about 11.7 MHz} 1240 -380 0 0 0.2 0.2 {}
 T {Cc2 = 1.35 pF. With gm2 = r gm3 the pole pair has
 Q^2 = CL / (r Cc2 (CL/Cc1 + 1 - 1/r)^2) without the
 parasitics; r is about 1.2 here (130 and 108 uS at tt)} 1540 -340 0 0 0.2 0.2 {}
