@@ -37,20 +37,21 @@ the tail keeps 0.15 V at ss_cold, 1.62 V;
 and the loads' input-referred noise power} 480 -930 0 0 0.2 0.2 {}
 
 T {Input pair} 140 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=M1 L=0.45 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -680 0 0 {name=l5 lab=CS}
 C {devices/lab_pin.sym} 180 -650 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 220 -620 0 0 {name=l7 lab=P1}
 C {devices/lab_pin.sym} 220 -650 0 0 {name=l8 lab=CS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.4 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M2 L=0.45 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -680 0 0 {name=l9 lab=CS}
 C {devices/lab_pin.sym} 580 -650 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 620 -620 0 0 {name=l11 lab=P2}
 C {devices/lab_pin.sym} 620 -650 0 0 {name=l12 lab=CS}
-T {W L = 80 um2 each for offset, weak inversion
-(gm1 about 171 uS at 10 uA), well at CS. L = 0.4 gives
-2 dB more DC gain at sf_hot than 0.35, and keeps the tail
-at 0.17 V at sf_cold, 1.62 V (0.45 left only 0.156 V)} 680 -700 0 0 0.2 0.2 {}
+T {W L = 108 um2 each for an offset sigma of 0.80 mV
+(the load mirror adds 0.74), gm1 about 175 uS at 10 uA,
+well at CS. L = 0.45 for DC gain, and the tail keeps
+0.164 V at sf_cold, 1.62 V. W is held to 240 by the
+OTA margin at ff_cold (62.8 deg)} 680 -700 0 0 0.2 0.2 {}
 
 T {Pair cascodes} 140 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -550 0 0 {name=M1C L=0.3 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 4080 -900 0 0 {name=l219 lab=VBP}
 C {devices/lab_pin.sym} 4120 -870 0 0 {name=l220 lab=CSR}
 C {devices/lab_pin.sym} 4120 -900 0 0 {name=l221 lab=VDD}
 T {one VBP unit (2.5 uA)} 4180 -930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 -700 0 0 {name=M1R L=0.4 W=25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -700 0 0 {name=M1R L=0.45 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4120 -730 0 0 {name=l222 lab=CSR}
 C {devices/lab_pin.sym} 4080 -700 0 0 {name=l223 lab=INP}
 C {devices/lab_pin.sym} 4120 -670 0 0 {name=l224 lab=VSS}
@@ -258,52 +259,52 @@ gm3 is highest, for 0.2 us more settling} 1240 -380 0 0 0.2 0.2 {}
 T {Cc2 = 1.35 pF. With gm2 = r gm3 the pole pair has
 Q^2 = CL / (r Cc2 (CL/Cc1 + 1 - 1/r)^2) without the
 parasitics; r is about 1.2 here (130 and 108 uS at tt)} 1540 -340 0 0 0.2 0.2 {}
-T {Class-AB control} 3940 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -1000 0 0 {name=MR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -1030 0 0 {name=l901 lab=VDD}
-C {devices/lab_pin.sym} 3980 -1000 0 0 {name=l902 lab=VBP}
-C {devices/lab_pin.sym} 4020 -970 0 0 {name=l903 lab=NR}
-C {devices/lab_pin.sym} 4020 -1000 0 0 {name=l904 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -850 0 0 {name=MRC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -880 0 0 {name=l905 lab=NR}
-C {devices/lab_pin.sym} 3980 -850 0 0 {name=l906 lab=VBPC}
-C {devices/lab_pin.sym} 4020 -820 0 0 {name=l907 lab=N}
-C {devices/lab_pin.sym} 4020 -850 0 0 {name=l908 lab=VDD}
+T {Class-AB control} 5340 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -1000 0 0 {name=MR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -1030 0 0 {name=l901 lab=VDD}
+C {devices/lab_pin.sym} 5380 -1000 0 0 {name=l902 lab=VBP}
+C {devices/lab_pin.sym} 5420 -970 0 0 {name=l903 lab=NR}
+C {devices/lab_pin.sym} 5420 -1000 0 0 {name=l904 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -850 0 0 {name=MRC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -880 0 0 {name=l905 lab=NR}
+C {devices/lab_pin.sym} 5380 -850 0 0 {name=l906 lab=VBPC}
+C {devices/lab_pin.sym} 5420 -820 0 0 {name=l907 lab=N}
+C {devices/lab_pin.sym} 5420 -850 0 0 {name=l908 lab=VDD}
 T {one VBP unit and its cascode (2.5 uA): the
 reference that a copy of M8 is held against.
 The cascode keeps N off the filtered VBP line,
-which N otherwise modulates near the knee} 4080 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -200 0 0 {name=MK L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -230 0 0 {name=l909 lab=N}
-C {devices/lab_pin.sym} 3980 -200 0 0 {name=l910 lab=G3}
-C {devices/lab_pin.sym} 4020 -170 0 0 {name=l911 lab=VSS}
-C {devices/lab_pin.sym} 4020 -200 0 0 {name=l912 lab=VSS}
+which N otherwise modulates near the knee} 5480 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -200 0 0 {name=MK L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -230 0 0 {name=l909 lab=N}
+C {devices/lab_pin.sym} 5380 -200 0 0 {name=l910 lab=G3}
+C {devices/lab_pin.sym} 5420 -170 0 0 {name=l911 lab=VSS}
+C {devices/lab_pin.sym} 5420 -200 0 0 {name=l912 lab=VSS}
 T {half of M9: copies half of M8's current, so
 the boost starts where M8 falls below two
-VBP units (5 uA at tt, 0.6 to 0.8 of its idle)} 4080 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 -200 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4420 -230 0 0 {name=l913 lab=N}
-C {devices/lab_pin.sym} 4380 -200 0 0 {name=l914 lab=N}
-C {devices/lab_pin.sym} 4420 -170 0 0 {name=l915 lab=VSS}
-C {devices/lab_pin.sym} 4420 -200 0 0 {name=l916 lab=VSS}
+VBP units (5 uA at tt, 0.6 to 0.8 of its idle)} 5480 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -200 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -230 0 0 {name=l913 lab=N}
+C {devices/lab_pin.sym} 5780 -200 0 0 {name=l914 lab=N}
+C {devices/lab_pin.sym} 5820 -170 0 0 {name=l915 lab=VSS}
+C {devices/lab_pin.sym} 5820 -200 0 0 {name=l916 lab=VSS}
 T {takes what MK leaves of the
-reference: nothing at idle} 4480 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4600 -600 0 0 {name=RF L=1100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4600 -630 0 0 {name=l917 lab=N}
-C {devices/lab_pin.sym} 4600 -570 0 0 {name=l918 lab=NF}
-C {devices/lab_pin.sym} 4580 -600 0 0 {name=l919 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -450 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 -480 0 0 {name=l920 lab=NF}
-C {devices/lab_pin.sym} 4700 -420 0 0 {name=l921 lab=VSS}
+reference: nothing at idle} 5880 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 6000 -600 0 0 {name=RF L=1100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 6000 -630 0 0 {name=l917 lab=N}
+C {devices/lab_pin.sym} 6000 -570 0 0 {name=l918 lab=NF}
+C {devices/lab_pin.sym} 5980 -600 0 0 {name=l919 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6100 -450 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6100 -480 0 0 {name=l920 lab=NF}
+C {devices/lab_pin.sym} 6100 -420 0 0 {name=l921 lab=VSS}
 T {1 MOhm and 3.2 pF (50 kHz): the boost follows
 the load, not the signal. Fast, it adds to gm3
 in the band of the nested Miller loops and takes
-their damping; at 200 kHz it cost 2 deg at full scale} 4780 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 -200 0 0 {name=MB L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4820 -230 0 0 {name=l922 lab=F}
-C {devices/lab_pin.sym} 4780 -200 0 0 {name=l923 lab=NF}
-C {devices/lab_pin.sym} 4820 -170 0 0 {name=l924 lab=VSS}
-C {devices/lab_pin.sym} 4820 -200 0 0 {name=l925 lab=VSS}
+their damping; at 200 kHz it cost 2 deg at full scale} 6180 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 -200 0 0 {name=MB L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6220 -230 0 0 {name=l922 lab=F}
+C {devices/lab_pin.sym} 6180 -200 0 0 {name=l923 lab=NF}
+C {devices/lab_pin.sym} 6220 -170 0 0 {name=l924 lab=VSS}
+C {devices/lab_pin.sym} 6220 -200 0 0 {name=l925 lab=VSS}
 T {6 x MD into F: M13 and so M12 carry the boost
 (36 times MD), so OUT sources 80 uA at
-ss_cold with M10 still on} 4880 -230 0 0 0.2 0.2 {}
+ss_cold with M10 still on} 6280 -230 0 0 0.2 0.2 {}
