@@ -11,9 +11,15 @@ MODEL := build/model/bolmon.osdi
 
 space := $(subst ,, )
 
-.PHONY: all netlists layout model kelvin gdscheck fbnet benches crossings plots records test pytest signoff pending clean
+.PHONY: all pydeps netlists layout model kelvin gdscheck fbnet benches crossings plots records test pytest signoff pending clean
 
-all: netlists layout model benches
+all: pydeps netlists layout model benches
+
+# Python packages that the measurement scripts, the GDS check and the tests import, installed where missing
+PYTHON_PACKAGES := numpy scipy pytest klayout
+pydeps:
+	@python3 -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null || \
+	  python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 netlists: $(NETLISTS)
 
@@ -92,7 +98,7 @@ records: netlists layout model
 	-signoff sim signoff/bolmon.toml model --corner $(RECORD_CORNERS)
 	python3 tb/records.py build/signoff/bolmon.sim.model/spec/model doc/records.rst --corners $(RECORD_CORNERS)
 
-test: pytest kelvin signoff pending
+test: pydeps pytest kelvin signoff pending
 
 pytest:
 	python3 -m pytest -q tests

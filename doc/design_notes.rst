@@ -102,6 +102,68 @@ Output stage starved at full scale
   ss_hot. M10B now carries 20 uA, so at full scale M10 keeps 21 uA at tt and
   7 uA at ss_cold, the lowest of the five corners.
 
+Output stage without class-AB control
+  M12 carries the feed-forward mirror's current (six times M13) whatever the
+  load, so every microampere that OUT sources comes out of M10's share. At
+  full scale in the 40 kOhm range M10 fell to 7 uA at ss_cold, and with an
+  80 uA load, as the third range will need, it cut off: SENSE sat 199 mV
+  below REF and OUT at 0.20 V. A class-A repair would need M12 at about
+  106 uA at ss_cold. We add a boost instead. MK copies half of M8's current,
+  one VBP unit (MR with its cascode MRC) stands against it at node N, and
+  what MK leaves of the unit flows in MD. MB mirrors that six times into F,
+  so M13, and with it M12, carry the boost (36 times MD). At idle MK takes
+  the whole unit and MD is off. Five attempts, run on the loop and ota
+  benches at the five corners on the schematic:
+
+  1. The boost without a filter. The loop and ota benches could not read a
+     margin at three corners, with a resonance near 6.5 MHz, and with MB at
+     half the size the cancellation fell to 39 degrees. The boost adds to
+     gm3 in the band of the nested Miller loops, and gm3 above gm2 takes
+     their damping, as in the note above.
+  2. RF and CF (0.5 MOhm and 1.6 pF, 200 kHz) between MD and MB, so the
+     boost follows the load and not the signal. The loop rows were met, but
+     the ota bench's gain jumped by up to 59 dB between points from 20 to
+     200 kHz. With MR's gate on an ideal copy of VBP the sweep was smooth:
+     near the knee N is a high-impedance node, and MR's drain capacitance
+     let it move the filtered VBP line, which also biases the tail and M7.
+     MRC, one cascode unit on VBPC, now keeps N off MR's drain.
+  3. With MRC every row was met. The phase margin at full scale in the
+     40 kOhm range read 55.8 degrees at ff_hot, and 58.6 at tt against 60.2
+     without the boost.
+  4. A separate pull-up M11 driven from a copy of M8 at Y against a copy of
+     M14, which tracks the idle current better. It cost 1.1 degrees at
+     mid-scale at ff_hot (57.9), because the copy of M8 loads Y, and with a
+     cascode on that copy OUT missed its regulation by 35 mV at ss_cold.
+  5. Attempt 3 with the filter at 1 MOhm and 3.2 pF (50 kHz): 56.8 degrees
+     at ff_hot at full scale. At 2 MOhm it gained only 0.4 degrees more.
+
+  The margin's fall toward full scale was not the output stage's doing. At
+  tt, 40 kOhm range and full scale, an ideal source feeding the string's
+  20 uA into OUT left the margin at 59.7 degrees against 60.2 with the OTA
+  sourcing it, while the OTA's own phase at 3 to 7 MHz lagged 4 to 5
+  degrees more than at zero scale, with OUT at 1.2 V in place of 0.4 V. We
+  did not trace that lag to one device. Cc1 at 36 um (2.6 pF, 12 % over
+  CL / 2) lowers the crossover and gives 61.2 degrees at ff_hot at full scale and 58.9 degrees at the
+  ss_lowp_hot crossing, for 0.17 us more settling (1.73 us at ss_hot).
+
+  The boost starts where M8 falls to two VBP units, 0.6 to 0.9 of its idle
+  current over the corners. M10 and M12 at ss_cold in the 40 kOhm range,
+  from the loop bench's circuit on the schematic, before and after:
+
+  ==========================  ===============  ===============
+  Load on OUT                 Before, M12/M10  After, M12/M10
+  ==========================  ===============  ===============
+  zero scale                  51.0 / 33.7 uA   51.0 / 33.7 uA
+  full scale (20 uA)          46.2 / 7.0 uA    64.5 / 25.3 uA
+  80 uA more at zero scale    96.6 / 0 uA      105.7 / 8.4 uA
+  ==========================  ===============  ===============
+
+  With the 80 uA load SENSE sits 0.30 mV from REF. The boost costs 2.5 uA of
+  supply at idle (MR's unit). Its filter time constant is 3.2 us, so a fast
+  full-scale step that needs the boost (80 uA, in the third range) will see
+  the output stage in class A for the first microseconds. That case has not
+  been run.
+
 Output noise of 136 to 147 uV after the load fix
   The noise bench gave 136 uV at ss_hot (111 uV before). A .noise run with the
   contributions listed showed the VBN diode in the bias distribution and M9
