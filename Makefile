@@ -47,7 +47,7 @@ kelvin: netlists layout
 	signoff extract signoff/bolmon_core.toml
 	python3 tb/kelvin.py build/extracted/bolmon_core.spice
 
-# checks of the built GDS that DRC and LVS can't make: rings tied, fill block, MIM plates
+# checks of the built GDS that DRC and LVS can't make: rings tied, fill block, mirror channels, MIM plates
 gdscheck: layout
 	python3 layout/check_gds.py $(LAYOUT)
 

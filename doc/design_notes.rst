@@ -188,6 +188,46 @@ Input pair metal
   sources now take the upper 30 % of each finger and the drains the lower
   30 %.
 
+The fill block draws nothing at first
+  The kit's Magic technology locks the fillblock type, so a plain ``paint
+  fillblock`` left the GDS without the fill-block layers and without an error.
+  The script now unlocks the type for that one paint and reverts the lock.
+
+The fill block makes Magic flag every via under it
+  Magic reads the fill-block layers back from the GDS as obstruction types in
+  each metal plane, wherever no metal is drawn. Its DRC then flagged 302 via1
+  and 18 via2 enclosures inside the blocked area of the amplifier, although the
+  kit's KLayout deck passed them. Every via of the amplifier now has pads
+  0.06 um wider than the via on both of its metals. One stack on M13's gate bar
+  keeps bare vias, because pads there come within 0.14 um of a strip of M12.
+
+Top plates on X need the schematic's plates swapped
+  With Cc1 and Cc2 turned so that X is on their top plates, LVS failed, since
+  it compares the plates and the schematic had OUT and Y on top. The
+  schematic's CC1 and CC2 now list X first. The two bottom plates are then on
+  different nets, which needs 1.2 um between them (capm.2b) and 1.34 um from
+  each MIM to the other bottom plate (capm.11), so Cc1 moved up to leave 1.5 um.
+  X's capacitance to VSS in the rc extraction of signoff/bolmon_core.toml
+  (``signoff extract``, every capacitor between X and VSS summed) fell from
+  53.7 fF to 18.6 fF.
+
+Metal over the mirror's gates
+  The three mirror columns had unequal metal over their channels, with the X
+  riser over M4's gate. In the two rows that replace them, the mirror's gates
+  are contacted below the row and the cascodes' above theirs, and every strip
+  leaves toward the band between the rows in m1, so no track crosses a channel.
+  A rises between the two middle slots, X right of the rings and F up the left
+  side. The mirror row's ring strap first met the VSS drop's via pad with a
+  notch under 0.14 um of m1 (m1.2); the strap is now 0.4 um high there. The
+  GDS check then found the dummy slots' ties 0.1 um over their own channels, and
+  the ties now end at the diffusion's edge.
+
+Systematic offset after the mirror rows
+  On the C-only extraction (``signoff sim signoff/bolmon.toml transfer --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``) offset_systematic moved by
+  -0.04 to -0.10 mV at every corner, from -0.279 to 0.323 mV before the layout
+  repairs to -0.371 to 0.283 mV after them. The row holds within 0.5 mV.
+
 Bias distribution
 -----------------
 
@@ -340,5 +380,15 @@ AC sweep noise in the ota bench
   100 Hz was smooth, so the noise came from the sparse solver's pivot order,
   chosen at the 1 Hz start with the 1 GH and 1 F of the DC-only feedback. The
   bench still starts at 1 Hz, and tb/margin.py voids a run whose phase steps by
-  more than 45 degrees between points. The present circuit's sweeps are
-  smooth.
+  more than 45 degrees between points. The circuit's sweeps were smooth until
+  the layout repairs of the mirror rows, the MIM plates and the fill block.
+
+AC sweep noise in the ota bench after the layout repairs
+  On the extraction with the repaired layout, the heavy-load sweep at ss_cold
+  jumps by several dB from point to point between 8 and 300 kHz, with a step of
+  92 degrees at 158 kHz, and tb/margin.py voids the run, so the cancellation row
+  has no value at ss_cold. The other four corners are smooth. A hand rerun of
+  the same deck with 1 MH and 1 mF in the DC-only feedback was smooth and gave
+  72.9 and 74.8 degrees at the two loads at ss_cold, against 72.4 and 73.5
+  before the repairs. That rerun was a diagnosis only, and the bench is
+  unchanged.

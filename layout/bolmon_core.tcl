@@ -464,8 +464,8 @@ proc draw_ota {ox oy} {
         set x [expr {$x0 + $k * $ps}]
         lappend P ota_mirror $x $ym ota_cascode $x $yc
         if {$name eq "-"} {
-            lappend R m1 [expr {$x - $nm * $pm / 2.0 - 0.115}] [expr {$ym - $rym}] [expr {$x + $nm * $pm / 2.0 + 0.115}] [expr {$ydm - $wm + 0.1}]
-            lappend R m1 [expr {$x - $nc * $pc / 2.0 - 0.115}] [expr {$ydc + $wc - 0.1}] [expr {$x + $nc * $pc / 2.0 + 0.115}] [expr {$yc + $ryc2}]
+            lappend R m1 [expr {$x - $nm * $pm / 2.0 - 0.115}] [expr {$ym - $rym}] [expr {$x + $nm * $pm / 2.0 + 0.115}] [expr {$ydm - $wm}]
+            lappend R m1 [expr {$x - $nc * $pc / 2.0 - 0.115}] [expr {$ydc + $wc}] [expr {$x + $nc * $pc / 2.0 + 0.115}] [expr {$yc + $ryc2}]
             continue
         }
         lassign [dict get $nets $name] s d o
@@ -761,7 +761,7 @@ proc draw_ota {ox oy} {
         }
     }
     lappend R {*}[apply $vw m1 $xr0 [expr {$ybnf - 0.2}] [lindex $hd 1] 0.3] {*}[apply $via via1 $xr0 $ybnf]
-    lappend R fillblock [expr {$xr0 - 1.0}] [lindex $hd 0] [expr {$xr0 + 1.27 * ($nrbn - 1) + 1.0}] [lindex $hd 3]
+    lappend R fillblock [expr {$xr0 - 0.6}] [lindex $hd 0] [expr {$xr0 + 1.27 * ($nrbn - 1) + 0.6}] [lindex $hd 3]
     lappend R {*}[apply $hw m2 [expr {$xbnf - 0.2}] [expr {$xr0 + 0.2}] $ybnf 0.4]
     set xvbn [expr {$xr0 + 1.27 * ($nrbn - 1)}]
     lappend R {*}[apply $vw m1 $xvbn [expr {$ybnf - 0.2}] [lindex $hd 1] 0.3]

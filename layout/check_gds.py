@@ -1,4 +1,4 @@
-"""Checks of the core's GDS that DRC and LVS can't make: rings tied to their rails, fill block, MIM plates."""
+"""Checks of the core's GDS that DRC and LVS can't make: rings, fill block, mirror channels, MIM plates."""
 
 import sys
 from pathlib import Path
@@ -30,6 +30,10 @@ MATCHED = ("fbnet_hpo_", "ota_unit_", "ota_dummy", "ota_mirror", "ota_cascode", 
 
 # the first stage's high-impedance output, allowed on MIM top plates only
 QUIET = "X"
+
+# Rows whose channels no wiring of the top cell may cross: the load and feed-forward mirror and its cascodes.
+CLEAR = ("ota_mirror", "ota_cascode")
+WIRING = ("li", "m1", "m2", "m3", "m4")
 
 
 def region(layout, cell, name, info=LAYER):
@@ -141,6 +145,26 @@ def check_fill_block(layout, cell, matched=MATCHED):
     return failures, len(parts)
 
 
+def check_channels(layout, cell, clear=CLEAR):
+    """No wiring drawn in the top cell lies over a channel (poly over diffusion) of the clear rows."""
+    failures, count = [], 0
+    wiring = db.Region()
+    for name in WIRING:
+        index = layout.find_layer(*LAYER[name])
+        if index is not None:
+            wiring += db.Region(cell.shapes(index))
+    for inst in cell.each_inst():
+        if not inst.cell.name.startswith(clear):
+            continue
+        channel = (region(layout, inst.cell, "diff") & region(layout, inst.cell, "poly")).transformed(inst.cplx_trans)
+        count += channel.count()
+        for polygon in (channel & wiring).merged().each():
+            failures.append(f"wiring over a channel of {inst.cell.name} at {um(polygon.bbox().center(), layout.dbu)}")
+    if count == 0:
+        failures.append(f"no channel of {' or '.join(clear)} found")
+    return failures, count
+
+
 def check_plates(layout, cell, l2n, layer):
     """No MIM has its bottom plate (metal3) on the quiet node, and the node is on some top plate."""
     failures, tops = [], 0
@@ -161,6 +185,8 @@ def check(path):
     layout.read(str(path))
     cell = layout.top_cell()
     failures, fill_parts = check_fill_block(layout, cell)
+    channel_failures, channels = check_channels(layout, cell)
+    failures += channel_failures
 
     flat = db.Layout()
     flat.read(str(path))
@@ -172,7 +198,8 @@ def check(path):
     if rings == 0:
         ring_failures.append("no guard ring found")
     failures += ring_failures + plate_failures
-    summary = f"{rings} guard rings, {fill_parts} parts under the fill block, {tops} MIM top plates on {QUIET}"
+    summary = (f"{rings} guard rings, {fill_parts} parts under the fill block, {channels} mirror channels checked, "
+               f"{tops} MIM top plates on {QUIET}")
     return failures, summary
 
 

@@ -178,6 +178,22 @@ def test_missing_matched_cell_fails(tiny):
     assert failures == ["no instance of a matched cell ota_mirror*"]
 
 
+def test_wire_over_a_mirror_channel_fails(tiny):
+    tiny.device("ota_mirror")
+    tiny.box("m2", 9, 10.5, 13, 10.9)
+    layout, cell = tiny.read()
+    failures, count = tiny.cg.check_channels(layout, cell)
+    assert count == 1
+    assert len(failures) == 1 and failures[0].startswith("wiring over a channel of ota_mirror")
+
+
+def test_wire_beside_a_mirror_channel_passes(tiny):
+    tiny.device("ota_mirror")
+    tiny.box("m2", 9, 12.4, 13, 12.8)
+    layout, cell = tiny.read()
+    assert tiny.cg.check_channels(layout, cell) == ([], 1)
+
+
 def test_mim_with_x_on_its_top_plate_passes(tiny):
     tiny.mim("X", "OUT")
     assert tiny.plates() == ([], 1)

@@ -56,10 +56,29 @@ network sits on the left: the 20 resistor units and two dummies in one row in
 the schematic's order, the MIM feedback capacitors beside it and the range
 gates above them, with each string's sense wire leaving its bottom head from a
 contact of its own. The amplifier sits on the right, with the input pair as a
-two-by-four common-centroid array with dummy fingers in one well tied to CS,
-the load and feed-forward mirrors in three alike columns, and the MIM
-capacitors in two columns beside the devices. The bias cell and the bias
-distribution stay schematic.
+two-by-four common-centroid array with dummy fingers in one well tied to CS.
+Under the pair, the load and feed-forward mirror and its cascodes stand in two
+rows of eight slots, M3 M4 M14 M14 M4 M3 between two dummy slots, so each
+device has half of its fingers on either side of the centre (two fingers of
+W = 2 um for each mirror device, nf = 2 in the schematic, and two of the
+cascode's four). No metal crosses a channel of these rows, because the strips
+leave toward the band between the rows, where m2 tracks join them. R3, R14 and
+R4 stand in one row between two dummy units. Cc1 and Cc2 have their top plates
+on X and their bottom plates on OUT and Y, so X carries no bottom plate's
+capacitance to the substrate. Every guard ring is contacted and strapped in
+metal to its rail, and the kit's fill block covers the feedback array, the
+degeneration resistors, the mirror rows, the pair, R8 and RBN, so that chip
+fill puts no floating metal over them. The bias cell and the bias distribution
+stay schematic.
+
+`make gdscheck` reads the built GDS with KLayout's Python (layout/check_gds.py)
+and checks what DRC and LVS can't see. It fails on a guard ring whose net does
+not carry its rail's label (VSS for a p+ ring, VDD, CS or S8 for the n+ ring of
+a well), on a resistor body or a matched device outside any of the five metal
+fill-block layers, on wiring over a channel of the mirror rows, and on a MIM
+whose bottom plate is on X.
+tests/test_layout_gds.py runs it on small layouts with known answers and on the
+built core, and the ring_untied fault plants an untied ring.
 
 The core measures 285.5 by 112.5 um (32,122 um2, bolmon_core.area_um2 from
 `signoff run signoff/bolmon_core.toml`). doc/layout.png is drawn from the built
@@ -160,7 +179,7 @@ its reason. signoff/bolmon.toml holds the specification's rows and the
 project's own, with the circuit faults kelvin_sense and ff_mirror_half (the
 latter twice, once caught by the transistors' cancellation row and once by the
 model's OTA margin); signoff/bolmon_core.toml holds the drawn core's row and
-its layout faults short_unit and kelvin_tap.
+its layout faults short_unit, kelvin_tap and ring_untied.
 
 ## Commands
 
@@ -168,6 +187,8 @@ its layout faults short_unit and kelvin_tap.
 the main benches at the typical corner, then prints the table of their rows.
 
 `make layout` draws the core into build/layout/bolmon_core.gds with Magic.
+
+`make gdscheck` runs the checks of the built GDS (rings, fill block, mirror channels, MIM plates).
 
 `make model` compiles model/bolmon.va into build/model/bolmon.osdi, which every
 simulation loads.
