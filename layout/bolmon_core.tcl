@@ -304,7 +304,9 @@ proc draw_fbnet {ox oy} {
 }
 
 # ================================================================ amplifier
-# Finger width w, length l and finger count nf in um, as the generators take them
+# Finger width w, length l and finger count nf in um, as the generators take them. M3 stands for M4 and M14 too,
+# and M3C for M4C and M14C. Each of them has half of its fingers on either side of the mirror rows' centre, so
+# nf must be even there, and M3's 4 um are two fingers (nf = 2 in the schematic).
 set ota_size {
     unit {w 10  l 0.4  nf 5}
     MT   {w 4   l 1    nf 8}
