@@ -226,7 +226,12 @@ Systematic offset after the mirror rows
   On the C-only extraction (``signoff sim signoff/bolmon.toml transfer --corner
   tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``) offset_systematic moved by
   -0.04 to -0.10 mV at every corner, from -0.279 to 0.323 mV before the layout
-  repairs to -0.371 to 0.283 mV after them. The row holds within 0.5 mV.
+  repairs to -0.371 to 0.283 mV after them. The row holds within 0.5 mV. The
+  shift comes from splitting M3, M4 and M14 into two fingers of 2 um, not from
+  the wiring. On the schematic (the same command with ``--schematic`` at tt and
+  ss_cold) nf = 1 gives -0.108 and -0.293 mV and nf = 2 gives -0.174 and
+  -0.369 mV, since the narrower fingers move the mirror's Vgs and output
+  conductance, so X settles a little further from A.
 
 Bias distribution
 -----------------
