@@ -230,8 +230,8 @@ Systematic offset after the mirror rows
   shift comes from splitting M3, M4 and M14 into two fingers of 2 um, not from
   the wiring. On the schematic (the same command with ``--schematic`` at tt and
   ss_cold) nf = 1 gives -0.108 and -0.293 mV and nf = 2 gives -0.174 and
-  -0.369 mV, since the narrower fingers move the mirror's Vgs and output
-  conductance, so X settles a little further from A.
+  -0.369 mV. The narrow-width behaviour of the 2 um fingers is the likely
+  cause, but it was not traced further.
 
 Bias distribution
 -----------------
