@@ -360,6 +360,51 @@ Input pair metal
   sources now take the upper 30 % of each finger and the drains the lower
   30 %.
 
+The fill block draws nothing at first
+  The kit's Magic technology locks the fillblock type, so a plain ``paint
+  fillblock`` left the GDS without the fill-block layers and without an error.
+  The script now unlocks the type for that one paint and reverts the lock.
+
+The fill block makes Magic flag every via under it
+  Magic reads the fill-block layers back from the GDS as obstruction types in
+  each metal plane, wherever no metal is drawn. Its DRC then flagged 302 via1
+  and 18 via2 enclosures inside the blocked area of the amplifier, although the
+  kit's KLayout deck passed them. Every via of the amplifier now has pads
+  0.06 um wider than the via on both of its metals. One stack on M13's gate bar
+  keeps bare vias, because pads there come within 0.14 um of a strip of M12.
+
+Top plates on X need the schematic's plates swapped
+  With Cc1 and Cc2 turned so that X is on their top plates, LVS failed, since
+  it compares the plates and the schematic had OUT and Y on top. The
+  schematic's CC1 and CC2 now list X first. The two bottom plates are then on
+  different nets, which needs 1.2 um between them (capm.2b) and 1.34 um from
+  each MIM to the other bottom plate (capm.11), so Cc1 moved up to leave 1.5 um.
+  X's capacitance to VSS in the rc extraction of signoff/bolmon_core.toml
+  (``signoff extract``, every capacitor between X and VSS summed) fell from
+  53.7 fF to 18.6 fF.
+
+Metal over the mirror's gates
+  The three mirror columns had unequal metal over their channels, with the X
+  riser over M4's gate. In the two rows that replace them, the mirror's gates
+  are contacted below the row and the cascodes' above theirs, and every strip
+  leaves toward the band between the rows in m1, so no track crosses a channel.
+  A rises between the two middle slots, X right of the rings and F up the left
+  side. The mirror row's ring strap first met the VSS drop's via pad with a
+  notch under 0.14 um of m1 (m1.2); the strap is now 0.4 um high there. The
+  GDS check then found the dummy slots' ties 0.1 um over their own channels, and
+  the ties now end at the diffusion's edge.
+
+Systematic offset after the mirror rows
+  On the C-only extraction (``signoff sim signoff/bolmon.toml transfer --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``) offset_systematic moved by
+  -0.04 to -0.10 mV at every corner, from -0.279 to 0.323 mV before the layout
+  repairs to -0.371 to 0.283 mV after them. The row holds within 0.5 mV. The
+  shift comes from splitting M3, M4 and M14 into two fingers of 2 um, not from
+  the wiring. On the schematic (the same command with ``--schematic`` at tt and
+  ss_cold) nf = 1 gives -0.108 and -0.293 mV and nf = 2 gives -0.174 and
+  -0.369 mV. The narrow-width behaviour of the 2 um fingers is the likely
+  cause, but it was not traced further.
+
 Bias distribution
 -----------------
 
@@ -515,5 +560,16 @@ AC sweep noise in the ota bench
   more than 45 degrees between points. While the pair's cascodes were sized,
   the 100/0.4 variant's heavy sweep jumped again by up to 180 degrees near
   0.3 to 0.7 MHz at ff_hot, and its ss_hot run was voided as well. With KLU
-  every corner was smooth.
-  The present circuit's sweeps are smooth with the default solver.
+  every corner was smooth. On the extraction with the repaired layout, the
+  heavy-load sweep at ss_cold jumped by several dB from point to point between
+  8 and 300 kHz, with a step of 92 degrees at 158 kHz. A hand rerun of that
+  deck with 1 MH and 1 mF in the DC-only feedback was smooth and gave 72.9 and
+  74.8 degrees at the two loads, against 72.4 and 73.5 before the repairs.
+
+  With the pair's cascodes and the class-AB control the OTA's DC gain reaches
+  140 dB and its dominant pole falls below 1 Hz, so a sweep from 1 Hz could no
+  longer see a flat gain, and the default solver's sweeps broke up over most of
+  the band at several corners. The ota bench and the model bench's OTA deck
+  now use KLU, sweep from 10 mHz and couple the drive through 1 kF, which
+  keeps the DC-only feedback's loop gain under 1e-2 at 10 mHz. The loop bench
+  sweeps from 1 mHz and reads its DC gain there.
