@@ -318,16 +318,22 @@ set ota_size {
     M9   {w 2   l 1    nf 1}
     M10  {w 4   l 1    nf 3}
     M10B {w 4   l 1    nf 4}
+    MR   {w 4   l 1    nf 1}
+    MRC  {w 4   l 0.5  nf 1}
+    MK   {w 1   l 1    nf 1}
+    MD   {w 2   l 1    nf 1}
+    MB   {w 4   l 1    nf 3}
 }
 set ota_ff_ratio 6              ;# M12 against M13: the feed-forward mirror
 set ota_m12_w 3                 ;# M12 finger width
 set ota_degen_l 35              ;# R3, R4, R14 (res_high_po_1p41)
 set ota_r8_l 47                 ;# R8 (res_high_po_0p35)
 set ota_rbn {10 50}             ;# RBN (res_high_po_0p35): pieces in series and the length of each
-set ota_cap {CC1 36 CC2 26 CLX 38.7 CBN 40}
+set ota_rf {22 50}              ;# RF (res_high_po_0p35), the same pieces as RBN
+set ota_cap {CC1 36 CC2 26 CLX 38.7 CBN 40 CF 40}
 
 proc draw_ota {ox oy} {
-    global ota_size ota_ff_ratio ota_m12_w ota_degen_l ota_r8_l ota_rbn ota_cap
+    global ota_size ota_ff_ratio ota_m12_w ota_degen_l ota_r8_l ota_rbn ota_rf ota_cap
     set top [cellname list self]
     set size $ota_size
     set R {}    ;# wires: layer x1 y1 x2 y2 in um from the origin; via1..via3 go through the kit's generators, viali
@@ -339,7 +345,8 @@ proc draw_ota {ox oy} {
     set nf12 [expr {round($ota_ff_ratio * [dict get $size M13 w] / double($ota_m12_w))}]
     dict set size M12 [list w $ota_m12_w l [dict get $size M13 l] nf $nf12]
     foreach {name gen} {unit pfet MT pfet M7 pfet M7C pfet M13 pfet M12 pfet M8 pfet
-                        M3C nfet M3 nfet M6 nfet M9 nfet M10 nfet M10B nfet} {
+                        M3C nfet M3 nfet M6 nfet M9 nfet M10 nfet M10B nfet
+                        MR pfet MRC pfet MK nfet MD nfet MB nfet} {
         set kind($name) $gen
     }
     # Every via gets pads 0.06 um wider than the via on both of its metals. Magic reads the fill block back as
@@ -708,7 +715,7 @@ proc draw_ota {ox oy} {
     # Cc2 under Cc1 with their top plates on X, joined, so that X sees no bottom plate's capacitance to the
     # substrate. Their bottom plates are on Y and OUT, both reached in m3 from the left. CBN under CLX (bottom
     # plates on VSS, joined). The right edge of each MIM is its bottom plate's m4 strap.
-    foreach name {CC1 CC2 CLX CBN} {
+    foreach name {CC1 CC2 CLX CBN CF} {
         set w [dict get $ota_cap $name]
         set cc($name) ota_mim_[string map {. p} $w]
         dict set dev $cc($name) [list cap_mim_m3_1 [list w $w l $w]]
@@ -766,8 +773,109 @@ proc draw_ota {ox oy} {
     set xvbn [expr {$xr0 + 1.27 * ($nrbn - 1)}]
     lappend R {*}[apply $vw m1 $xvbn [expr {$ybnf - 0.2}] [lindex $hd 1] 0.3]
     lappend T VBN metal1 $xvbn $ybnf
-    set xend [expr {$xr0 + 1.27 * ($nrbn - 1) + 0.635}]
-    set yend [expr {$ych + 0.75}]
+
+    # ---------------------------------------------------------------- class-AB control
+    # MR and MRC right of R8 on the PMOS row's gate line, MK and MD above M10 with MK's gate dropped onto the G3
+    # bar, MB in the gap left of the amplifier beside F's band track, RF beside RBN and CF above both.
+    set xmr [expr {49.5 + [apply $halfw MR]}]
+    set xmrc [expr {$xmr + [apply $halfw MR] + 0.4 + [apply $halfw MRC]}]
+    set rails [list VDD $yvdd]
+    lassign [apply $mos MR $xmr [apply $pad MR] -1 {VDD NR} {NR 77.7} $rails] p x0
+    lassign [apply $mos MRC $xmrc [apply $pad MRC] -1 {NR N} {NR 77.7 N 79.3}] p x0
+    lappend R {*}[apply $hw m2 [expr {$xmr + 0.5}] [expr {$xmrc - 0.5}] 77.7 0.4]
+    # MRC's strips carry no VDD, so its ring is strapped to the rail as M7C's is
+    set yrc [expr {[apply $pad MRC] + [dict get $size MRC w] / 2.0 + 0.655}]
+    lappend R m1 $x0 [expr {$yrc - 0.145}] [expr {$x0 + $p}] [expr {$yvdd - 0.3}]
+    lappend R viali [expr {$x0 + 0.3}] [expr {$yrc - 0.085}] [expr {$x0 + $p - 0.3}] [expr {$yrc + 0.085}]
+    lappend R nwell [expr {$xmr - [apply $halfw MR]}] [expr {$ypad - 0.78}] [expr {$xmrc + [apply $halfw MRC]}] [expr {$ypad + 5.06}]
+
+    # VBP and VBPC cross over M7C and R8's upper head on m2, clear of R8's body
+    set yvbp 80.4; set yvbpc 81.2
+    set xvbp [expr {$x7 + 3.5 * 1.29}]            ;# M7's last gate
+    set xvbpc [expr {$x7c - [dict get $size M7C nf] * 0.79 / 2.0 - 0.52}]   ;# left of M7C's first strip
+    lappend R {*}[apply $hw m1 [expr {$xvbpc - 0.19}] [expr {$xvbpc + 0.8}] $ypad 0.23]
+    foreach {x y} [list $xvbp $yvbp $xvbpc $yvbpc $xmr $yvbp] {
+        lappend R {*}[apply $via via1 $x $ypad] {*}[apply $via via2 $x $ypad] {*}[apply $vw m3 $x $ypad $y 0.4]
+        lappend R {*}[apply $via via2 $x $y]
+    }
+    # MRC's gates are too narrow for a via between its strips, so its bar is taken out to the right
+    set xgc [expr {$xmrc + [apply $halfw MRC] + 0.5}]
+    lappend R {*}[apply $hw m1 $xmrc [expr {$xgc + 0.19}] $ypad 0.23]
+    lappend R {*}[apply $via via1 $xgc $ypad] {*}[apply $via via2 $xgc $ypad] {*}[apply $vw m3 $xgc $ypad $yvbpc 0.4]
+    lappend R {*}[apply $via via2 $xgc $yvbpc]
+    lappend R {*}[apply $hw m2 [expr {$xvbp - 0.2}] [expr {$xmr + 0.2}] $yvbp 0.4]
+    lappend R {*}[apply $hw m2 [expr {$xvbpc - 0.2}] [expr {$xgc + 0.2}] $yvbpc 0.4]
+
+    # MK and MD face down onto the bottom row, sources up to a VSS bar fed from the rail right of M10B
+    set ykb 7.54                                  ;# box bottoms, 0.4 um over the bottom row's
+    set yks 11.9                                  ;# VSS bar
+    set ykn 8.9                                   ;# N track
+    set xk [expr {$x10 - 0.3}]
+    set xd [expr {$xk + [apply $halfw MK] + 0.4 + [apply $halfw MD]}]
+    set rails [list VSS $yks]
+    lassign [apply $mos MK $xk [expr {$ykb + [dict get $size MK w] / 2.0 + 0.84}] -1 {VSS N} [list N $ykn] $rails] p x0 ygk
+    lappend R m1 [expr {$xk - 0.145}] [expr {$yn + 2.12}] [expr {$xk + 0.145}] $ygk
+    set xks $x0
+    lassign [apply $mos MD $xd [expr {$ykb + [dict get $size MD w] / 2.0 + 0.84}] -1 {VSS N} [list N $ykn] $rails] p x0 ygd
+    lappend R m1 $xd [expr {$ygd - 0.115}] [expr {$x0 + $p + 0.115}] [expr {$ygd + 0.115}]
+    lappend R m1 [expr {$x0 + $p - 0.115}] [expr {$ygd - 0.115}] [expr {$x0 + $p + 0.115}] [expr {$ygd + 0.535}]
+    set xvs 61.9
+    lappend R {*}[apply $vw m1 $xvs 0 [expr {$yks + 0.2}] 0.4]
+    lappend R {*}[apply $hw m1 [expr {$xks - 0.115}] [expr {$xvs + 0.2}] $yks 0.4]
+
+    # N: MK and MD up to MRC, stepping onto m2 under Y's m3, and down to the channel under the MIMs
+    set xnr 57.0
+    set ync 1.5                                   ;# N channel (m2)
+    lappend R {*}[apply $hw m2 [expr {$xk + 0.445}] [expr {$xnr + 0.2}] $ykn 0.4]
+    lappend R {*}[apply $hw m2 [expr {$xmrc + 0.2}] [expr {$xnr + 0.2}] 79.3 0.4]
+    lappend R {*}[apply $vw m3 $xnr $ync 27.9 0.4] {*}[apply $vw m2 $xnr 27.9 30.1 0.4] {*}[apply $vw m3 $xnr 30.1 79.3 0.4]
+    foreach y [list $ync $ykn 27.9 30.1 79.3] { lappend R {*}[apply $via via2 $xnr $y] }
+
+    # MB left of the degeneration resistors' dummy, drains on F's band track, VSS and NF on m3 up the gap
+    set xgap -5.35                                ;# m3 column in the gap, 0.4 um or more from the fill block
+    set ybs 42.6                                  ;# VSS bar
+    lassign [apply $mos MB -1.5 45.9 1 {VSS F} [list F $yfc] [list VSS $ybs]] p x0 ygb
+    lappend R {*}[apply $hw m2 [expr {$x0 + 3 * $p}] 7.8 $yfc 0.4]
+    lappend R {*}[apply $hw m1 [expr {$xgap - 0.2}] [expr {$x0 + 2 * $p + 0.115}] $ybs 0.3]
+    lappend R {*}[apply $hw m1 [expr {$xgap - 0.2}] [expr {$x0 + $p / 2.0}] $ygb 0.23]
+    lappend R {*}[apply $vw m3 $xgap $yvss $ybs 0.4]
+    foreach y [list $yvss $ybs $ygb] { lappend R {*}[apply $via via1 $xgap $y] {*}[apply $via via2 $xgap $y] }
+
+    # RF: pieces right of RBN, N into the first one's lower head, NF out of the last one's
+    lassign $ota_rf nrf lrf
+    if {[format %.2f $lrf] ne $lrbn} { error "RF is drawn with RBN's pieces" }
+    set xf0 [expr {$xvbn + 3.81}]
+    for {set i 0} {$i < $nrf} {incr i} {
+        set x [expr {$xf0 + 1.27 * $i}]
+        lappend P $rcell $x $yrb
+        if {$i < $nrf - 1} {
+            lassign [expr {$i % 2 ? [lrange $hd 0 1] : [lrange $hd 2 3]}] y1 y2
+            lappend R m1 [expr {$x - 0.125}] $y1 [expr {$x + 1.395}] $y2
+        }
+    }
+    set xfn [expr {$xf0 + 1.27 * ($nrf - 1)}]
+    if {$nrf % 2} { error "RF needs an even count, so that NF leaves a lower head" }
+    lappend R fillblock [expr {$xf0 - 1.0}] [lindex $hd 0] [expr {$xfn + 1.0}] [lindex $hd 3]
+    lappend R {*}[apply $vw m1 $xf0 [expr {$ync - 0.2}] [lindex $hd 1] 0.3] {*}[apply $via via1 $xf0 $ync]
+    lappend R {*}[apply $hw m2 [expr {$xnr - 0.2}] [expr {$xf0 + 0.2}] $ync 0.4]
+    set ynf 3.0
+    lappend R {*}[apply $vw m1 $xfn [expr {$ynf - 0.2}] [lindex $hd 1] 0.3] {*}[apply $via via1 $xfn $ynf]
+
+    # CF above RBN and RF, bottom plate joined to CLX's; NF up between RBN and RF and over the top to MB
+    set xcf [expr {$xr0 - 0.635 + $hx(CF)}]
+    set ycf [expr {[lindex $hd 3] + 1.2 + $hy(CF)}]
+    lappend P $cc(CF) $xcf $ycf
+    lappend R m3 [expr {$c2 + 2 * $hx(CLX) - 0.5}] [expr {$ycf - $hy(CF) + 1.0}] [expr {$xcf - $hx(CF) + 0.5}] [expr {$ylx + $hy(CLX) - 6.0}]
+    set xnf [expr {$xvbn + 1.905}]                ;# midway between the fill blocks of RBN and RF
+    set ytop 104.0                                ;# NF over the top (m2)
+    lappend R {*}[apply $hw m2 [expr {$xnf - 0.2}] [expr {$xfn + 0.2}] $ynf 0.4]
+    lappend R {*}[apply $vw m2 $xnf [expr {$ynf - 0.2}] [expr {$ytop + 0.2}] 0.4]
+    lappend R {*}[apply $hw m2 [expr {$xgap - 0.2}] [expr {$xcf + 0.2}] $ytop 0.4]
+    lappend R {*}[apply $vw m3 $xgap $ygb $ytop 0.4] {*}[apply $via via2 $xgap $ytop]
+    lappend R {*}[apply $via via2 $xcf $ytop] {*}[apply $via via3 $xcf $ytop] {*}[apply $hw m3 [expr {$xcf - 0.4}] [expr {$xcf + 0.4}] $ytop 0.44]
+    lappend R {*}[apply $vw m4 $xcf [expr {$ycf + $hy(CF) - 3.0}] [expr {$ytop + 0.2}] 1.0]
+    set xend [expr {$xfn + 0.635}]
+    set yend [expr {$ytop + 0.2}]
 
     lappend T VSS metal1 0.3 $yvss VDD metal1 0.3 $yvdd
 
