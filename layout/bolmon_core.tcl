@@ -306,7 +306,12 @@ proc draw_fbnet {ox oy} {
 # ================================================================ amplifier
 # Finger width w, length l and finger count nf in um, as the generators take them
 set ota_size {
-    unit {w 10  l 0.4  nf 5}
+    unit {w 10  l 0.45 nf 6}
+    casc {w 5   l 0.3  nf 2}
+    M1R  {w 10  l 0.45 nf 3}
+    MCR  {w 5   l 0.3  nf 1}
+    MBR  {w 4   l 1    nf 1}
+    MBN  {w 1   l 1    nf 1}
     MT   {w 4   l 1    nf 8}
     M7   {w 4   l 1    nf 8}
     M7C  {w 4   l 0.5  nf 8}
@@ -523,20 +528,19 @@ proc draw_ota {ox oy} {
     lappend R {*}[apply $via via1 $xac $ygm] {*}[apply $via via2 $xac $ygm] {*}[apply $via via2 $xac [dict get $tr A]]
     lappend R {*}[apply $via via2 $xxo [dict get $tr X]]
 
-    # ---------------------------------------------------------------- input pair
-    # The pair's unit pitch leaves one finger place empty between units, and the risers of A and X that join its
+    # ---------------------------------------------------------------- input pair and its cascodes
+    # The pair's unit pitch leaves one finger place empty between units, and the risers of P1 and P2 that join its
     # rows run up through those gaps, clear of every via1 column.
     set pp [expr {[dict get $size unit l] + 0.29}]
     set up [expr {([dict get $size unit nf] + 1) * $pp}]
     set xa [expr {$xc - $up}]
     set xx [expr {$xc + $up}]
-    # Two rows of four five-finger units with a dummy finger at each end, ABBA over BAAB (A is M1 on INN with its
-    # drain on A, B is M2 on INP with its drain on X), all in one well tied to CS. Units left of the centre have
-    # their sources on the even strips, units right of it on the odd ones, so each row mirrors about the centre.
-    # The sources' m1 covers only the upper 30 % of each strip and the drains' m1 the lower 30 %. Full strips put
-    # about 30 fF between A and CS and cost the OTA 3 to 4 degrees of margin at its light load.
-    dict set dev ota_unit_l [list pfet_01v8 [dict merge [dict get $size unit] {guard 0 botc 0 viadrn -30 viasrc +30}]]
-    dict set dev ota_unit_r [list pfet_01v8 [dict merge [dict get $size unit] {guard 0 botc 0 viadrn +30 viasrc -30}]]
+    # Two rows of four six-finger units with a dummy finger at each end, ABBA over BAAB (A is M1 on INN with its
+    # drain on P1, B is M2 on INP with its drain on P2), all in one well tied to CS. Every unit starts and ends on a
+    # source strip. The sources' m1 covers only the upper 30 % of each strip and the drains' m1 the lower 30 %. Full
+    # strips put about 30 fF between the drains and CS and cost the OTA 3 to 4 degrees of margin at its light load.
+    if {[dict get $size unit nf] % 2} { error "the pair's unit needs an even nf" }
+    dict set dev ota_unit_pair [list pfet_01v8 [dict merge [dict get $size unit] {guard 0 botc 0 viadrn -30 viasrc +30}]]
     dict with size unit {}
     set dcell ota_dummy; dict set dev $dcell [list pfet_01v8 [list w $w l $l nf 1 guard 0 botc 0]]
     set ux [lmap k {-1.5 -0.5 0.5 1.5} {expr {$k * $up}}]       ;# unit centres from xc
@@ -545,15 +549,37 @@ proc draw_ota {ox oy} {
     set db [expr {$pp / 2.0 + 0.115}]                          ;# half width of a dummy's tie
     set rows {54.7 {B A A B} 67.7 {A B B A}}
     set pl [expr {$xc - $dx - $pp / 2.0 - 0.145}]; set pr [expr {2 * $xc - $pl}]   ;# diffusion ends
+
+    # The cascodes stand right of the pair in its well, one row beside each row of the pair, so that P1 and P2 run
+    # straight on from the pair's tracks. Two-finger units in the pair's order (A is M1C, B is M2C) with a dummy at
+    # each end. Each row's channels sit 2.4 um below the pair's: the sources' m1 covers the lower half of each
+    # strip, where P1 and P2 cross, and the drains' m1 the upper 30 %, under the A and X tracks. The generator
+    # calls the outer strips of a unit its drains and anchors a + coverage at the bottom, hence viadrn +50.
+    lassign [lmap key {w l nf} {dict get $size casc $key}] wq lq nq
+    set pc [expr {$lq + 0.29}]
+    if {$nq % 2} { error "the cascodes' unit needs an even nf" }
+    dict set dev ota_pcasc [list pfet_01v8 [dict merge [dict get $size casc] {guard 0 botc 0 viadrn +50 viasrc -30}]]
+    dict set dev ota_pcasc_dummy [list pfet_01v8 [list w $wq l $lq nf 1 guard 0 botc 0]]
+    set uc [expr {($nq + 1) * $pc}]
+    set dxc [expr {1.5 * $uc + (($nq - 1) / 2.0 + 2) * $pc}]
+    set xq [expr {$pr + 0.6 + $dxc + $pc / 2.0 + 0.145}]       ;# centre of the cascode rows
+    set qr [expr {2 * $xq - $pr - 0.6}]                         ;# their right diffusion end
+    set ubc [expr {($nq - 1) / 2.0 * $pc + $lq / 2.0 - 0.02}]
+    set dbc [expr {$pc / 2.0 + 0.115}]
+    # risers (m3): A left of the cascodes, X right of them, VCP and INP on down to the bias leg
+    set xar [expr {$pr + 0.3}]
+    set xxr [expr {$qr + 0.45}]
+    set xvcp [expr {$qr + 2.15}]
+    set xinp [expr {$qr + 2.95}]
+
     foreach {yr order} $rows {
-        set tr [dict create A [expr {$yr - 4.4}] X [expr {$yr - 3.0}] CS [expr {$yr + 3.3}]]
+        set tr [dict create P1 [expr {$yr - 4.4}] P2 [expr {$yr - 3.0}] CS [expr {$yr + 3.3}]]
         set yg [expr {$yr + 5.14}]
         set ygt(A) [expr {$yr + 6.0}]; set ygt(B) [expr {$yr + 6.8}]
-        foreach u $order du $ux i {0 1 2 3} {
+        foreach u $order du $ux {
             set x [expr {$xc + $du}]
-            lappend P [expr {$i < 2 ? "ota_unit_l" : "ota_unit_r"}] $x $yr
-            set d [expr {$u eq "A" ? "A" : "X"}]
-            set nets [expr {$i < 2 ? [list CS $d] : [list $d CS]}]
+            lappend P ota_unit_pair $x $yr
+            set nets [list CS [expr {$u eq "A" ? "P1" : "P2"}]]
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [lindex $nets [expr {$k % 2}]]
                 lappend R {*}[apply $via via1 [expr {$x + ($k - $nf / 2.0) * $pp}] [dict get $tr $net]]
@@ -568,17 +594,46 @@ proc draw_ota {ox oy} {
             lappend R m1 [expr {$x - $db}] [expr {$yg - 0.4}] [expr {$x + $db}] [expr {$yg + 0.115}]
             foreach k {-0.5 0.5} { lappend R {*}[apply $via via1 [expr {$x + $k * $pp}] [dict get $tr CS]] }
         }
-        dict for {net yt} $tr {
-            lappend R {*}[apply $hw m2 [expr {$pl - ($net eq "CS" ? 1.7 : 0)}] $pr $yt 0.4]
+
+        # the row of cascodes
+        set yq [expr {$yr - 2.4}]
+        set yqg [expr {$yq + $wq / 2.0 + 0.14}]
+        set tq [dict create A [expr {$yr - 1.05}] X [expr {$yr - 0.4}] VCP $yqg]
+        foreach u $order k0 {-1.5 -0.5 0.5 1.5} {
+            set x [expr {$xq + $k0 * $uc}]
+            lappend P ota_pcasc $x $yq
+            lassign [expr {$u eq "A" ? {P1 A} : {P2 X}}] s d
+            for {set k 0} {$k <= $nq} {incr k} {
+                set y [expr {$k % 2 ? [dict get $tq $d] : [dict get $tr $s]}]
+                lappend R {*}[apply $via via1 [expr {$x + ($k - $nq / 2.0) * $pc}] $y]
+            }
         }
+        # one gate bar over the four units, onto VCP in the middle gap, where the nearest strips are sources
+        lappend R {*}[apply $hw m1 [expr {$xq - 1.5 * $uc - $ubc}] [expr {$xq + 1.5 * $uc + $ubc}] $yqg 0.23]
+        lappend R {*}[apply $via via1 $xq $yqg]
+        foreach x [list [expr {$xq - $dxc}] [expr {$xq + $dxc}]] {
+            lappend P ota_pcasc_dummy $x $yq
+            lappend R m1 [expr {$x - $dbc}] [expr {$yqg - 0.4}] [expr {$x + $dbc}] [expr {[dict get $tr CS] + 0.2}]
+            lappend R {*}[apply $via via1 $x [dict get $tr CS]]
+        }
+
+        # tracks: the pair's on over the cascodes, the cascodes' own out to their risers
+        dict for {net yt} $tr {
+            lappend R {*}[apply $hw m2 [expr {$pl - ($net eq "CS" ? 1.7 : 0)}] [expr {$xq + $dxc + 0.3}] $yt 0.4]
+        }
+        lappend R {*}[apply $hw m2 [expr {$xar - 0.2}] [expr {$xq + 1.5 * $uc + 0.3}] [dict get $tq A] 0.4]
+        lappend R {*}[apply $hw m2 [expr {$xq - 1.5 * $uc - 0.3}] [expr {$xxr + 0.2}] [dict get $tq X] 0.4]
+        lappend R {*}[apply $hw m2 [expr {$xq - 1.5 * $uc - 0.3}] [expr {$xvcp + 0.2}] $yqg 0.4]
+        foreach {net x} [list A $xar X $xxr VCP $xvcp] { lappend R {*}[apply $via via2 $x [dict get $tq $net]] }
         set xg [expr {$xc + 1.5 * $up + 0.2}]
         lappend R {*}[apply $hw m2 4.5 $xg $ygt(A) 0.4] {*}[apply $hw m2 5.5 $xg $ygt(B) 0.4]
         set gt($yr) [list $ygt(A) $ygt(B)]
     }
     # the well and its tap ring, tied to CS on the left side
-    set rb [list [expr {$pl - 1.3}] 48.22 [expr {$pr + 1.3}] 73.5]
-    # fill block over the degeneration resistors, the mirror rows and the pair
-    lappend R fillblock -4.5 1.0 [expr {max($rx2, [lindex $rb 2]) + 0.5}] [expr {[lindex $rb 3] + 0.5}]
+    set rb [list [expr {$pl - 1.3}] 48.22 [expr {$qr + 1.3}] 73.5]
+    # Fill block over the degeneration resistors, the mirror rows, the pair, its cascodes and their bias leg. Its
+    # right edge stands clear of the INP riser, since Magic reads the block as metal that must keep its spacing.
+    lappend R fillblock -4.5 1.0 [expr {$xinp + 1.6}] [expr {[lindex $rb 3] + 0.5}]
     lappend R nring {*}$rb
     foreach {yr order} $rows {
         set x [lindex $rb 0]; set y [expr {$yr + 3.3}]
@@ -586,14 +641,12 @@ proc draw_ota {ox oy} {
         lappend R viali [expr {$x - 0.085}] [expr {$y - 0.635}] [expr {$x + 0.085}] [expr {$y - 0.465}]
         lappend R {*}[apply $via via1 $x $y]
     }
-    # rows joined by risers: A, X and CS down the middle, INN and INP on the left; A and X on to the band below
+
+    # rows joined by risers: P1, P2 and CS down the middle, INN and INP on the left
     lassign [dict keys $rows] y2 y1
     lappend R {*}[apply $vw m3 $xa [expr {$y2 - 4.4}] [expr {$y1 - 4.4}] 0.4]
-    lappend R {*}[apply $vw m3 $xac $ygm [expr {$y2 - 4.4}] 0.4] {*}[apply $via via2 $xac [expr {$y2 - 4.4}]]
     lappend R {*}[apply $via via2 $xa [expr {$y2 - 4.4}]] {*}[apply $via via2 $xa [expr {$y1 - 4.4}]]
     lappend R {*}[apply $vw m3 $xx [expr {$y2 - 3.0}] [expr {$y1 - 3.0}] 0.4]
-    lappend R {*}[apply $vw m3 $xxo 6.42 [expr {$y2 - 3.0}] 0.4] {*}[apply $via via2 $xxo [expr {$y2 - 3.0}]]
-    lappend R {*}[apply $hw m2 $pr [expr {$xxo + 0.2}] [expr {$y2 - 3.0}] 0.4]
     lappend R {*}[apply $via via2 $xx [expr {$y2 - 3.0}]] {*}[apply $via via2 $xx [expr {$y1 - 3.0}]]
     set xcs $xc
     lappend R {*}[apply $vw m3 $xcs [expr {$y2 + 3.3}] 78.5 0.4]
@@ -603,6 +656,79 @@ proc draw_ota {ox oy} {
         lappend R {*}[apply $vw m3 $x $ya $yb 0.4] {*}[apply $via via2 $x $ya] {*}[apply $via via2 $x $yb]
     }
     lappend T INN metal2 4.7 [lindex $gt($y2) 0] REF metal2 5.7 [lindex $gt($y2) 1] CS metal2 [expr {$pl - 1.0}] [expr {$y2 + 3.3}]
+    # A and X leave the cascodes on m2 under the well, A to the mirror's gate riser and X to its riser right of the
+    # mirror
+    set yam 48.0; set yxm 48.7
+    lappend R {*}[apply $vw m3 $xar $yam [expr {$y1 - 1.05}] 0.4] {*}[apply $via via2 $xar $yam]
+    lappend R {*}[apply $hw m2 [expr {$xac - 0.2}] [expr {$xar + 0.2}] $yam 0.4]
+    lappend R {*}[apply $vw m3 $xac $ygm $yam 0.4] {*}[apply $via via2 $xac $yam]
+    lappend R {*}[apply $vw m3 $xxr $yxm [expr {$y1 - 0.4}] 0.4] {*}[apply $via via2 $xxr $yxm]
+    lappend R {*}[apply $hw m2 [expr {$xxo - 0.2}] [expr {$xxr + 0.2}] $yxm 0.4]
+    lappend R {*}[apply $vw m3 $xxo 6.42 $yxm 0.4] {*}[apply $via via2 $xxo $yxm]
+    # VCP from the cascodes' gates and INP from the lower row's gate track, down to the bias leg
+    lappend R {*}[apply $vw m3 $xvcp 30.7 [expr {$y1 + $yqg - $yr}] 0.4]
+    lappend R {*}[apply $hw m2 $xg [expr {$xinp + 0.2}] [lindex $gt($y2) 1] 0.4] {*}[apply $via via2 $xinp [lindex $gt($y2) 1]]
+    lappend R {*}[apply $vw m3 $xinp 45.14 [lindex $gt($y2) 1] 0.4]
+    lappend T VCP metal2 [expr {$xq + 0.5 * $uc}] [expr {$y2 + $yqg - $yr}]
+
+    # ---------------------------------------------------------------- cascode bias: MBR M1R RCP MCR MBN
+    # The leg sits under the cascodes: RCP at the bottom, MBR in a ring of its own, M1R and MCR in one well tied to
+    # CSR, MBN above RCP's far end. VBN comes from RBN's far end on m4 along the VSS rail.
+    foreach {name gen} {M1R pfet MCR pfet MBR pfet MBN nfet} { set kind($name) $gen }
+    set nrcp 10; set lrcp [format %.2f 13.0]                  ;# RCP in pieces, joined head to head in m1
+    set rcell ota_r0p35_[string map {. p} $lrcp]
+    dict set dev $rcell [list res_high_po_0p35 [list l $lrcp guard 0]]
+    set xr0 32.47
+    set yrc [expr {9.6 + $lrcp / 2.0 + 2.28}]
+    set hq [list [expr {$yrc - $lrcp / 2.0 - 2.05}] [expr {$yrc - $lrcp / 2.0 + 0.055}] \
+                 [expr {$yrc + $lrcp / 2.0 - 0.055}] [expr {$yrc + $lrcp / 2.0 + 2.05}]]
+    for {set i 0} {$i < $nrcp} {incr i} {
+        set x [expr {$xr0 + 1.27 * $i}]
+        lappend P $rcell $x $yrc
+        if {$i < $nrcp - 1} {
+            lassign [expr {$i % 2 ? [lrange $hq 2 3] : [lrange $hq 0 1]}] h1 h2
+            lappend R m1 [expr {$x - 0.125}] $h1 [expr {$x + 1.395}] $h2
+        }
+    }
+    set xr9 [expr {$xr0 + 1.27 * ($nrcp - 1)}]
+
+    # M1R and MCR in the CSR well; M1R's gate bar runs on over MCR to the INP riser
+    lassign [apply $mos M1R 40.075 40.0 1 {CSR VSS} {CSR 43.5 VSS 36.27} {} 0] p x0 ygr
+    lappend R {*}[apply $hw m1 40.0 [expr {$xinp + 0.2}] $ygr 0.23]
+    lappend R {*}[apply $via via1 $xinp $ygr] {*}[apply $via via2 $xinp $ygr]
+    lassign [apply $mos MCR 42.06 42.0 -1 {DCP VCP} {DCP 41.0 VCP 44.0} {} 0] p x0 ygc
+    lappend R nring 37.52 33.7 43.8 46.35
+    lappend R m1 37.32 42.7 37.72 43.7 viali 37.435 42.865 37.605 43.035 {*}[apply $via via1 37.52 43.5]
+    lassign [apply $mos MBR [expr {$xq - $uc}] 43.5 -1 {VDD CSR} {CSR 43.5} {VDD 46.6}] p x0 ygb
+    lassign [apply $mos MBN 40.54 30.6 -1 {VCP VSS} {VCP 30.7} {VSS 35.5}] p x0 ygn
+
+    # CSR: RCP's first head up to the track over MBR and M1R
+    lappend R {*}[apply $via via1 $xr0 [expr {[lindex $hq 3] - 0.6}]]
+    lappend R {*}[apply $vw m2 $xr0 [expr {[lindex $hq 3] - 0.8}] 43.7 0.4]
+    lappend R {*}[apply $hw m2 [expr {$xr0 - 0.2}] 40.0 43.5 0.4]
+    lappend T CSR metal2 $xr0 38.0
+    # DCP: RCP's last head up the right side onto MCR's source track
+    lappend R m1 [expr {$xr9 - 0.15}] [expr {[lindex $hq 3] - 1.0}] [expr {$xr9 + 0.15}] 41.2
+    lappend R {*}[apply $via via1 $xr9 41.0] {*}[apply $hw m2 41.6 [expr {$xr9 + 0.2}] 41.0 0.4]
+    # VCP: MCR's gate below it and its drain, MBN's drain, all onto the riser
+    lappend R m1 [expr {42.06 - 0.13}] 38.385 [expr {42.06 + 0.13}] $ygc
+    lappend R {*}[apply $hw m1 [expr {42.06 - 0.13}] [expr {$xvcp + 0.2}] 38.5 0.23] {*}[apply $via via1 $xvcp 38.5]
+    lappend R {*}[apply $hw m2 41.8 [expr {$xvcp + 0.2}] 44.0 0.4] {*}[apply $hw m2 40.0 [expr {$xvcp + 0.2}] 30.7 0.4]
+    foreach y {30.7 38.5 44.0} { lappend R {*}[apply $via via2 $xvcp $y] }
+    # VBP from M7's gate bar between two of its strips, then through the cascodes' gap; VDD from the rail
+    set xbp [expr {$xq - $uc}]; set xdd [expr {$xq + $uc}]
+    lappend R {*}[apply $via via1 32.135 76.2] {*}[apply $via via2 32.135 76.2] {*}[apply $vw m3 32.135 72.0 76.2 0.4]
+    lappend R {*}[apply $via via2 32.135 72.0] {*}[apply $hw m2 31.935 [expr {$xbp + 0.2}] 72.0 0.4] {*}[apply $via via2 $xbp 72.0]
+    lappend R {*}[apply $vw m3 $xbp $ygb 72.0 0.4] {*}[apply $via via1 $xbp $ygb] {*}[apply $via via2 $xbp $ygb]
+    lappend R {*}[apply $via via1 $xdd $yvdd] {*}[apply $via via2 $xdd $yvdd] {*}[apply $vw m3 $xdd 46.6 $yvdd 0.4]
+    lappend R {*}[apply $via via2 $xdd 46.6] {*}[apply $via via1 $xdd 46.6]
+    lappend R {*}[apply $hw m1 [expr {$xbp - 0.76}] [expr {$xdd + 0.2}] 46.6 0.3]
+    # VSS: M1R's drains and MBN's source from the mirror's ring strap
+    lappend R {*}[apply $hw m1 28.8 37.29 36.27 0.23] {*}[apply $via via1 37.1 36.27]
+    lappend R {*}[apply $hw m2 36.9 39.0 36.27 0.4]
+    # VBN onto MBN's gate from m4, with an m3 patch so that the stack meets the m3 minimum area
+    foreach layer {via1 via2 via3} { lappend R {*}[apply $via $layer 40.54 $ygn] }
+    lappend R {*}[apply $vw m4 40.54 0.0 [expr {$ygn + 0.22}] 0.4] {*}[apply $hw m3 40.24 40.84 $ygn 0.5]
 
     # ---------------------------------------------------------------- PMOS row: M13 M12 MT M7 M7C, gates below
     # All gate pads on one line; sources run up across the rings to the VDD rail, one well under the whole row.
@@ -768,6 +894,11 @@ proc draw_ota {ox oy} {
     lappend T VBN metal1 $xvbn $ybnf
     set xend [expr {$xr0 + 1.27 * ($nrbn - 1) + 0.635}]
     set yend [expr {$ych + 0.75}]
+
+    # VBN from RBN's far end to MBN's gate, on m4 along the VSS rail
+    foreach layer {via1 via2 via3} { lappend R {*}[apply $via $layer $xvbn 3.6] }
+    lappend R {*}[apply $hw m3 [expr {$xvbn - 0.3}] [expr {$xvbn + 0.3}] 3.6 0.5]
+    lappend R {*}[apply $vw m4 $xvbn 0.0 3.82 0.4] m4 40.34 0.0 [expr {$xvbn + 0.2}] 0.4
 
     lappend T VSS metal1 0.3 $yvss VDD metal1 0.3 $yvdd
 

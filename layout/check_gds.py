@@ -21,12 +21,13 @@ LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 
 FILL_BLOCK = [(62, 24), (105, 52), (107, 24), (112, 4), (117, 4)]
 
 # Rails a ring may be tied to. A p+ ring sits in the substrate and takes VSS. An n+ ring takes its well's body
-# net: VDD, the input pair's common source CS, or S8 under M8.
-RAILS = {"p+": {"VSS"}, "n+": {"VDD", "CS", "S8"}}
+# net: VDD, the input pair's common source CS, the replica source CSR of the cascode bias, or S8 under M8.
+RAILS = {"p+": {"VSS"}, "n+": {"VDD", "CS", "CSR", "S8"}}
 
-# Cells of the matched parts by name prefix: the feedback array, the input pair with its dummies, the mirrors,
-# their cascodes and degeneration resistors. Every prefix must match at least one instance.
-MATCHED = ("fbnet_hpo_", "ota_unit_", "ota_dummy", "ota_mirror", "ota_cascode", "ota_degen")
+# Cells of the matched parts by name prefix: the feedback array, the input pair with its dummies, the pair's
+# cascodes with theirs, the mirrors, their cascodes and degeneration resistors. Every prefix must match at least
+# one instance.
+MATCHED = ("fbnet_hpo_", "ota_unit_", "ota_dummy", "ota_pcasc", "ota_mirror", "ota_cascode", "ota_degen")
 
 # the first stage's high-impedance output, allowed on MIM top plates only
 QUIET = "X"
