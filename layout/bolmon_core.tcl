@@ -725,7 +725,7 @@ proc draw_ota {ox oy} {
     lappend R {*}[apply $hw m2 41.8 [expr {$xvcp + 0.2}] 44.0 0.4] {*}[apply $hw m2 40.0 [expr {$xvcp + 0.2}] 30.7 0.4]
     foreach y {30.7 38.5 44.0} { lappend R {*}[apply $via via2 $xvcp $y] }
     # VBP from M7's gate bar between two of its strips, then through the cascodes' gap; VDD from the rail
-    set xbp [expr {$xq - $uc}]; set xdd [expr {$xq + $uc}]
+    set xbp [expr {$xq - $uc}]; set xdd [expr {$xq + $uc - 0.25}]   ;# VDD riser 0.3 um clear of the VBPC pickup
     lappend R {*}[apply $via via1 32.135 76.2] {*}[apply $via via2 32.135 76.2] {*}[apply $vw m3 32.135 72.0 76.2 0.4]
     lappend R {*}[apply $via via2 32.135 72.0] {*}[apply $hw m2 31.935 [expr {$xbp + 0.2}] 72.0 0.4] {*}[apply $via via2 $xbp 72.0]
     lappend R {*}[apply $vw m3 $xbp $ygb 72.0 0.4] {*}[apply $via via1 $xbp $ygb] {*}[apply $via via2 $xbp $ygb]
