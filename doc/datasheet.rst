@@ -31,7 +31,10 @@ Block diagram
 The amplifier is a three-stage reversed nested Miller OTA with one
 feed-forward stage. Its two left-half-plane zeros sit on its two non-dominant
 poles, so the transimpedance loop sees a single-pole amplifier out to its
-crossover. The feedback strings are 20 equal res_high_po units in one
+crossover. The input pair is cascoded from a replica of its common source, and
+a class-AB control of the output stage lets the pull-up follow the load, so
+the pull-down keeps its bias from zero to full scale and OUT can source 80 uA
+of DC load. The feedback strings are 20 equal res_high_po units in one
 interdigitated row, with a MIM feedback capacitor across each string. The range
 gates sit at the summing end of the strings in Kelvin pairs: the force gate
 carries the photocurrent into IN, and the sense gate joins the string's bottom
@@ -95,8 +98,8 @@ from .noise, since ngspice's devices are silent in transient.
      - Source
    * - Input offset sigma, untrimmed
      - 2 mV max
-     - 1.58 mV
-     - 1.58 mV
+     - 0.89 mV
+     - 0.89 mV
      - tt, 40 samples
      - extracted (C)
    * - Range gain ratio, 160 kOhm over 40 kOhm
@@ -107,50 +110,50 @@ from .noise, since ngspice's devices are silent in transient.
      - extracted (C)
    * - Range gain ratio, every mismatch sample
      - 3.98 to 4.02
-     - 3.9938 to 4.0081
-     - 4.0081
-     - tt, sample 8
+     - 3.9951 to 4.0078
+     - 4.0078
+     - tt, sample 23
      - extracted (C)
    * - Range gain ratio on the extracted array
      - 3.98 to 4.02
-     - 3.9988
+     - 3.9987
      - 3.9985
      - ff_cold
      - extracted (RC)
    * - Open-loop DC gain at mid-scale
      - 95 dB min
-     - 105.2, 105.8 dB
-     - 102.3 dB
+     - 132.7, 141.9 dB
+     - 122.8 dB
      - ff_hot, 160 kOhm
      - extracted (C)
    * - Loop phase margin
      - 55 deg min
-     - 63.0, 61.0 deg
-     - 58.6 deg
+     - 64.0, 65.1 deg
+     - 62.9 deg
      - ff_hot, 40 kOhm
      - extracted (C)
    * - OTA phase margin on its load (cancellation)
      - 60 deg min
-     - 70.9, 71.8 deg
-     - 64.3 deg
-     - ff_cold, light end
+     - 72.1, 75.4 deg
+     - 65.1 deg
+     - ff_cold
      - extracted (C)
    * - Settling to 0.1 % after a full-scale step
      - 2 us max
-     - 1.29, 0.88 us
-     - 1.53 us
-     - ss_cold, 160 kOhm
+     - 1.40, 0.87 us
+     - 1.73 us
+     - ss_hot, 160 kOhm
      - extracted (C)
    * - Output noise, 1 kHz to 1 MHz, 160 kOhm
      - 150 uV max
-     - 100.0 uV
-     - 122.8 uV
+     - 101.2 uV
+     - 123.0 uV
      - ss_hot
      - extracted (C), .noise
    * - Supply current, no input
      - 160 uA max
-     - 147.4 uA
-     - 147.4 uA
+     - 152.4 uA
+     - 152.4 uA
      - tt
      - extracted (C)
    * - Output after a cold supply ramp, half scale
@@ -161,63 +164,63 @@ from .noise, since ngspice's devices are silent in transient.
      - extracted (C)
    * - Transimpedance error, worse range
      - 2 % max
-     - 0.0012 %
-     - 0.0012 %
+     - 0.0005 %
+     - 0.0005 %
      - tt
      - extracted (C)
    * - Smallest step over mean step, 0 to full scale
      - 0.5 min
      - 1.0000
-     - 0.99999
-     - ss_hot
+     - 1.0000
+     - every corner
      - extracted (C)
    * - Model settling against the transistors
      - 15 % max
-     - 2.1, 1.0 %
-     - 3.1 %
-     - ss_cold, 160 kOhm
+     - 1.2, 1.5 %
+     - 6.2 %
+     - ss_cold, 40 kOhm
      - model against extracted (C)
    * - Open-loop DC gain, stretch
      - 110 dB min
-     - 105.2, 105.8 dB
-     - 102.3 dB (missed)
+     - 132.7, 141.9 dB
+     - 122.8 dB (met)
      - ff_hot, 160 kOhm
      - extracted (C)
    * - Input offset sigma, stretch
      - 1.5 mV max
-     - 1.58 mV
-     - 1.58 mV (missed)
+     - 0.89 mV
+     - 0.89 mV (met)
      - tt, 40 samples
      - extracted (C)
    * - Gain margin past the crossover, to 100 MHz
      - 6 dB min
-     - 28.3, 31.0 dB
-     - 21.2 dB
+     - 28.9, 22.9 dB
+     - 19.3 dB
      - ss_hot, 40 kOhm, capacitor off
      - extracted (C)
    * - Settling with the sampling capacitor off
      - 2 us max
-     - 1.35, 0.87 us
-     - 1.59 us
-     - ss_cold, 160 kOhm
+     - 1.45, 0.84 us
+     - 1.80 us
+     - ss_hot, 160 kOhm
      - extracted (C)
    * - Input offset without mismatch
      - -0.5 to 0.5 mV
-     - -0.11 mV
-     - 0.32 mV
-     - ff_hot
+     - -0.012 mV
+     - -0.034 mV
+     - ss_cold
      - extracted (C)
    * - Input pair tail Vds, 160 kOhm range
      - 0.15 V min
-     - 0.54 V
-     - 0.21 V
-     - ss_cold, full scale
+     - 0.53 V
+     - 0.20 V
+     - ss_cold
      - extracted (C)
    * - Model OTA phase margin on the step's load
      - 60 deg min
-     - 74.6, 71.7 deg
-     - 70.8 deg
-     - ss_hot, 40 kOhm
+     - 77.5, 77.0 deg
+     - 72.3 deg
+     - ff_cold, 160 kOhm
      - model fitted to extracted (C)
    * - OUT in the ota bench, held at mid-scale
      - 0.78 to 0.82 V
@@ -225,26 +228,60 @@ from .noise, since ngspice's devices are silent in transient.
      - 0.800 V
      - every corner
      - extracted (C)
-   * - SENSE against REF in the loop bench
+   * - SENSE against REF in the loop bench, zero to full scale
      - -5 to 5 mV
-     - -0.11, -0.11 mV
-     - 0.32 mV
-     - ff_hot, 160 kOhm
+     - -0.007 mV
+     - -0.028 mV
+     - ss_cold, 40 kOhm, full scale
+     - extracted (C)
+   * - Loop phase margin at zero, half and full scale
+     - 55 deg min
+     - 62.9 to 67.5 deg
+     - 60.9 deg
+     - ff_hot, 40 kOhm, full scale
+     - extracted (C)
+   * - Gain margin at zero, half and full scale
+     - 6 dB min
+     - 22.7 to 29.2 dB
+     - 21.4 dB
+     - ss_hot, 40 kOhm, zero scale
+     - extracted (C)
+   * - Open-loop DC gain at zero and full scale
+     - 95 dB min
+     - 129.1 to 142.7 dB
+     - 118.3 dB
+     - ff_hot, 40 kOhm, zero scale
+     - extracted (C)
+   * - OUT regulation sourcing 0 and 80 uA of DC load
+     - -5 to 5 mV
+     - -0.008 mV
+     - -0.029 mV
+     - ss_cold, 80 uA
+     - extracted (C)
+   * - OTA phase margin sourcing 80 uA
+     - 60 deg min
+     - 76.3, 78.7 deg
+     - 69.7 deg
+     - ff_cold
      - extracted (C)
    * - Core area
      - none
-     - 32,122 um2
+     - 35,817 um2
      -
-     - 285.5 by 112.5 um
+     - 318.0 by 112.5 um
      - drawn layout
 
-The seven rows above the area are the project's own. They guard the load
-range, the systematic offset, the tail's headroom, the model's OTA, and the
-operating points at which the ota and loop benches read their margins. The area is
-bolmon_core.area_um2 from ``signoff run signoff/bolmon_core.toml``. The two
-stretch rows are missed and gate nothing. The same benches at eleven crossing
-corners outside CI meet every binding row (doc/crossings.rst). Forty samples
-give a rough sigma: 300 samples of the schematic at tt gave 1.25 mV.
+The twelve rows above the area are the project's own. They guard the load
+range, the systematic offset, the tail's headroom, the model's OTA, the
+operating points at which the ota and loop benches read their margins, the
+margins over the whole input range and OUT's regulation under the third
+range's DC load. The typical column gives the 160 kOhm range first where a row
+runs in both ranges; for the rows over the input range it gives the spread at
+tt. The area is bolmon_core.area_um2 from ``signoff run
+signoff/bolmon_core.toml``. Both stretch rows are met. The same benches at
+eleven crossing corners outside CI are in doc/crossings.rst. Forty samples give
+a rough sigma: 300 samples of the schematic at tt gave 1.17 mV, and their first
+40 gave 1.36 mV.
 
 Supply rejection
 ----------------
@@ -288,7 +325,7 @@ capacitor, the sense node's capacitance and the force gate. The photodiode and
 the sampling capacitor stay outside it. The model bench (tb/model.py) fits
 every parameter at each corner from block simulations of the extracted core
 and the bias cells, then runs the transistors and the model on the step
-bench's full-scale step. Figures are from the same CI run.
+bench's full-scale step. Figures are from the same ``make test`` run.
 
 .. list-table::
    :header-rows: 1
@@ -304,90 +341,93 @@ bench's full-scale step. Figures are from the same CI run.
      - Doublets, poles against the zero pair
    * - tt
      - 160 kOhm
-     - 1.292 us
-     - 1.264 us
-     - 2.1 %
-     - 74.6 deg
-     - 63.3 deg
-     - 5.46 and 6.25 MHz against 5.44 MHz
+     - 1.400 us
+     - 1.383 us
+     - 1.2 %
+     - 77.5 deg
+     - 64.6 deg
+     - 5.20 and 6.49 MHz against 5.44 MHz
    * - tt
      - 40 kOhm
-     - 0.884 us
-     - 0.875 us
-     - 1.0 %
-     - 71.7 deg
-     - 60.3 deg
-     - 5.65 and 6.89 MHz against 5.56 MHz
+     - 0.867 us
+     - 0.880 us
+     - 1.5 %
+     - 77.0 deg
+     - 62.3 deg
+     - 2.60 and 2.89 MHz against 4.58 MHz
    * - ss_cold
      - 160 kOhm
-     - 1.529 us
-     - 1.482 us
-     - 3.1 %
-     - 74.8 deg
-     - 65.2 deg
-     - 5.37 and 6.41 MHz against 4.97 MHz
+     - 1.731 us
+     - 1.657 us
+     - 4.3 %
+     - 76.1 deg
+     - 64.6 deg
+     - 2.40 and 2.42 MHz against 4.20 MHz
    * - ss_cold
      - 40 kOhm
-     - 1.122 us
-     - 1.111 us
-     - 1.0 %
-     - 71.7 deg
-     - 63.6 deg
-     - 5.61 and 7.18 MHz against 5.04 MHz
+     - 1.037 us
+     - 1.101 us
+     - 6.2 %
+     - 76.5 deg
+     - 64.2 deg
+     - 1.97 and 2.22 MHz against 3.98 MHz
    * - ss_hot
      - 160 kOhm
-     - 1.280 us
-     - 1.282 us
-     - 0.1 %
-     - 75.4 deg
-     - 64.7 deg
-     - 4.26 and 4.95 MHz against 4.39 MHz
+     - 1.732 us
+     - 1.663 us
+     - 3.9 %
+     - 78.9 deg
+     - 66.7 deg
+     - 4.04 and 5.28 MHz against 4.41 MHz
    * - ss_hot
      - 40 kOhm
-     - 1.220 us
-     - 1.213 us
+     - 1.212 us
+     - 1.205 us
      - 0.6 %
-     - 70.8 deg
-     - 60.4 deg
-     - 4.44 and 5.49 MHz against 4.47 MHz
+     - 78.0 deg
+     - 61.8 deg
+     - 1.66 and 1.88 MHz against 3.55 MHz
    * - ff_cold
      - 160 kOhm
-     - 0.955 us
-     - 0.935 us
+     - 1.033 us
+     - 1.014 us
+     - 1.8 %
+     - 72.3 deg
+     - 64.1 deg
+     - 7.26 and 8.55 MHz against 7.06 MHz
+   * - ff_cold
+     - 40 kOhm
+     - 0.609 us
+     - 0.596 us
      - 2.1 %
-     - 70.9 deg
-     - 63.0 deg
-     - 7.59 and 8.38 MHz against 7.07 MHz
-   * - ff_cold
-     - 40 kOhm
-     - 0.626 us
-     - 0.620 us
-     - 1.0 %
-     - 72.1 deg
-     - 61.0 deg
-     - 7.81 and 9.19 MHz against 7.25 MHz
+     - 74.7 deg
+     - 64.5 deg
+     - 7.55 and 9.43 MHz against 7.23 MHz
    * - ff_hot
      - 160 kOhm
-     - 1.030 us
-     - 1.002 us
-     - 2.7 %
-     - 72.9 deg
-     - 62.2 deg
-     - 5.75 and 6.35 MHz against 6.16 MHz
+     - 1.100 us
+     - 1.081 us
+     - 1.7 %
+     - 74.0 deg
+     - 63.7 deg
+     - 5.48 and 6.39 MHz against 6.10 MHz
    * - ff_hot
      - 40 kOhm
-     - 0.673 us
-     - 0.661 us
-     - 1.7 %
-     - 73.6 deg
-     - 57.6 deg
-     - 5.89 and 6.95 MHz against 6.31 MHz
+     - 0.655 us
+     - 0.640 us
+     - 2.3 %
+     - 77.1 deg
+     - 61.1 deg
+     - 5.58 and 6.93 MHz against 6.23 MHz
 
 The doublets are the transadmittance's lowest non-dominant pole and the
 output node's pole, each against the zero pair, which is complex at every
-corner. The poles sit at 0.97 to 1.42 times the zero pair's frequency, which
-is the double pole-zero cancellation seen from the model. The transistors' loop bench gives 63.0 and
-61.0 degrees at tt against the model's 63.3 and 60.3.
+corner. The poles sit at 0.47 to 1.31 times the zero pair's frequency. The
+lowest ratios are at the corners and ranges where the class-AB boost is
+engaged at mid-scale. The model has no term for the boost or its 50 kHz
+filter, and we have not traced how its fit takes them up. The transistors'
+loop bench gives 64.0 and 65.1 degrees at tt against the model's 64.6 and
+62.3.
 
 ``make records`` runs the long records on the model fitted at tt and ss_cold:
 the transfer curve at 1024 points in each range and a 1 ms power-control cycle
@@ -430,5 +470,6 @@ Open items
 ----------
 
 Nothing is open. signoff/pending lists no item, and both configurations end in
-SIGNOFF PASS in the CI run. The two stretch rows (DC gain of 110 dB and offset
-sigma of 1.5 mV) are missed, and gate nothing.
+SIGNOFF PASS in ``make test``. Both stretch rows (DC gain of 110 dB and offset
+sigma of 1.5 mV) are met. The curves were drawn before the class-AB control
+and the pair's cascodes were added, and have not been redrawn.

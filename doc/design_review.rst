@@ -261,3 +261,87 @@ before its entries were added.
        range, and the ota bench's OUT sits 25 mV low at ss_cold.
      - loop_regulation, ota_bias_point.
 
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The signed-off block was read again by three reviewers side by side: the
+circuit and its benches, the layout script and its GDS, and the model and the
+datasheet. Each reran what it doubted in a scratch copy. The cases of the
+circuit and the layout are below, with LM1 from the review of the later modes,
+which falls on the same output stage. The model and datasheet cases (MD1 to
+MD5) are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The loop's phase margin was read at mid-scale only. At full scale in
+       the 40 kOhm range it fell to 53.9 degrees at ss, 1.62 V, 85 C with low
+       passives, and to 56.7 degrees at ff_hot, because the output stage's
+       pull-down lost its current as OUT sourced the photocurrent.
+     - blocks stability
+     - The loop bench takes the photocurrent as a fraction of full scale, and
+       the class-AB control of LM1 keeps M10 biased. Cc1 at 2.6 pF (36 um)
+       makes up the margin that the OTA itself loses toward full scale.
+       On the extracted core the loop reads 60.9 to
+       70.1 degrees over the five corners, both ranges and zero, half and
+       full scale (``make test``), and the gain margin 21.4 dB or more.
+     - phase_margin_range, gain_margin_range, dc_gain_range and
+       loop_regulation at zero, half and full scale in both ranges, every
+       corner; ``make crossings`` at the three levels.
+   * - LM1
+     - The output stage could not source the third range's 80 uA: M12 holds
+       its idle current, so M10 cut off at 30 to 40 uA of load, and with a
+       60 uA sink at OUT SENSE fell 817 mV below REF at ss_cold.
+     - blocks the third range
+     - A boost that copies M8's current against one VBP unit and adds the
+       shortfall, filtered at 50 kHz, to the feed-forward diode, so M12
+       sources the load while M10 keeps its bias. Supply current rises by
+       2.5 uA at idle. On the extracted core OUT
+       stays within 0.03 mV of its set point while sourcing 80 uA at every
+       corner, and the OTA keeps 69.7 degrees there. At ss_cold in the
+       40 kOhm range M10 keeps 25.3 uA at full scale (7.0 before) and
+       8.4 uA under 80 uA of load (0 before), on the schematic.
+     - ota_regulation (OUT within 5 mV while sourcing 0 and 80 uA besides
+       the string's current) and cancellation_loaded, every corner.
+   * - LY1
+     - The guard rings of the mirror, its cascodes and M7C had no contact,
+       so the mirror's bodies reached VSS through 8 to 17 um of substrate.
+     - silicon risk
+     - Every ring is contacted and strapped to its rail.
+     - tests/test_layout_gds.py reads the built GDS and fails on a ring that
+       does not reach its rail; the ring_untied fault drops one strap and is
+       caught by ``make gdscheck``.
+   * - LY2
+     - No fill block: chip-level metal fill could land over the resistor
+       bodies and the matched devices.
+     - silicon risk
+     - The kit's fill-block layers cover the feedback array, the degeneration
+       resistors, the mirrors, the input pair and its cascodes.
+     - the same GDS test: every resistor body and matched device lies inside
+       the fill block.
+   * - LY3
+     - Cc1 and Cc2 had their bottom plates on X, the first stage's
+       high-impedance output. X read 53.66 fF to VSS
+       on the rc extraction before the repair and 18.62 fF after it; with the
+       pair's cascodes drawn it reads 16.1 fF.
+     - degrades a margin
+     - Bottom plates on OUT and Y, X on the top plates only.
+     - the same GDS test: no MIM bottom plate on X.
+   * - LY4
+     - The load and feed-forward mirror was three single columns 8.6 um
+       apart, with the X riser over M4's gate.
+     - degrades a margin
+     - M3, M4 and M14 in two fingers each in one interdigitated row with
+       dummies, the cascodes and R3, R14 and R4 alike, and no wiring over
+       the mirror rows' channels.
+     - offset_systematic on the extraction (-0.034 to +0.020 mV at the five
+       corners with the pair's cascodes); the GDS test keeps
+       wiring off the mirror rows' channels.

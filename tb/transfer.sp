@@ -28,6 +28,9 @@ rpd in 0 50meg
 xcs out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cwire out 0 50f
 
+* every point of the sweep needs gmin stepping, and KLU keeps that fast on the extraction with resistance
+.option klu
+
 .control
 save v(out) v(in) v(ref) @m.xbias.xm5.msky130_fd_pr__pfet_01v8[id]
 

@@ -25,11 +25,18 @@ headline figure is an untrimmed input offset sigma of 2 mV or less.
 
 The amplifier is a three-stage reversed nested Miller OTA with one feed-forward
 stage, sized for double pole-zero cancellation, so that the transimpedance loop
-sees a single-pole amplifier out to its crossover. Its output stage reuses the
-feed-forward device's current, and a fixed pull-down on a filtered bias takes a
-share of that current so that the second stage's gm stays above the third's.
-OUT carries 3 pF of MIM on chip, so the OTA's load stays between 4 and 7.5 pF
-while the next stage's sampling capacitor comes and goes. The feedback strings are 20 equal res_high_po
+sees a single-pole amplifier out to its crossover. The input pair is cascoded,
+with the cascodes' gate taken from a replica of the pair's common source, so
+the first stage's gain is no longer set by the short pair's own output
+resistance. The output stage reuses the feed-forward device's current, and a
+fixed pull-down on a filtered bias takes a share of that current so that the
+second stage's gm stays above the third's. A class-AB control holds the
+pull-down's bias as OUT sources current: when the third stage's current falls
+below two bias units, the shortfall is filtered at 50 kHz and added to the
+feed-forward diode, so the pull-up follows the load (up to 80 uA at ss_cold)
+while the signal path stays as it was. OUT carries 3 pF of MIM on chip, so the
+OTA's load stays between 4 and 7.5 pF while the next stage's sampling
+capacitor comes and goes. The feedback strings are 20 equal res_high_po
 units in one interdigitated row, and the range switches sit at the summing end
 of the strings in Kelvin pairs: the force gate carries the photocurrent into IN,
 and the sense gate joins the string's bottom to the OTA's inverting gate without
@@ -56,7 +63,13 @@ network sits on the left: the 20 resistor units and two dummies in one row in
 the schematic's order, the MIM feedback capacitors beside it and the range
 gates above them, with each string's sense wire leaving its bottom head from a
 contact of its own. The amplifier sits on the right, with the input pair as a
-two-by-four common-centroid array with dummy fingers in one well tied to CS.
+two-by-four common-centroid array of six-finger units (ABBA over BAAB) with a
+dummy finger at each end, in one well tied to CS. Its cascodes M1C and M2C
+stand in the same well beside the pair's two rows, as two-finger units in the
+same order with dummies, so the pair's drain tracks run straight on into the
+cascodes' sources. The cascodes' bias leg sits below them: MBR, M1R and MCR in
+a well of their own tied to CSR, RCP in ten 13 um pieces, and MBN, whose gate
+takes VBN on m4 along the VSS rail.
 Under the pair, the load and feed-forward mirror and its cascodes stand in two
 rows of eight slots, M3 M4 M14 M14 M4 M3 between two dummy slots, so each
 device has half of its fingers on either side of the centre (two fingers of
@@ -71,6 +84,13 @@ degeneration resistors, the mirror rows, the pair, R8 and RBN, so that chip
 fill puts no floating metal over them. The bias cell and the bias distribution
 stay schematic.
 
+The class-AB control of the output stage is split up so that F and G3 stay
+short. MK and MD stand above M10 with MK's gate dropped onto the G3 bar, MR and
+MRC stand right of R8 on the PMOS row's gate line, and MB sits in the gap left
+of the amplifier with its drains on F's band track. RF continues the RBN row to
+the right as 22 more 50 um pieces with CF above both, and the quiet nodes N and
+NF reach them under the MIMs and over the top of the core.
+
 `make gdscheck` reads the built GDS with KLayout's Python (layout/check_gds.py)
 and checks what DRC and LVS can't see. It fails on a guard ring whose net does
 not carry its rail's label (VSS for a p+ ring, VDD, CS or S8 for the n+ ring of
@@ -80,57 +100,61 @@ whose bottom plate is on X.
 tests/test_layout_gds.py runs it on small layouts with known answers and on the
 built core, and the ring_untied fault plants an untied ring.
 
-The core measures 285.5 by 112.5 um (32,122 um2, bolmon_core.area_um2 from
+The core measures 318.0 by 112.5 um (35,817 um2, bolmon_core.area_um2 from
 `signoff run signoff/bolmon_core.toml`). doc/layout.png is drawn from the built
 GDS by doc/layout_plot.py (`make doc/layout.png`, with KLayout's Python).
 
 ## Results
 
-The figures below come from `make test` in the CI run of this revision on a
-clean clone on 2026-12-25, which ran `signoff run` on both configurations:
-every bench at the five corners of the specification, with the mismatch rows
-from the transfer bench's 40 fixed-seed samples at tt. In signoff/bolmon.toml
-every bench holds the drawn core from its C-only extraction and the bias cell
-and bias distribution from their schematics; signoff/bolmon_core.toml runs the
-transfer bench on the core's extraction with resistance. Noise is an estimate
-from .noise. Both configurations end in SIGNOFF PASS, and signoff/pending
-lists nothing. signoff's table says "met on the schematic" for these rows
-because the bias cells are schematics; the core in them is its extraction.
-Forty samples give a rough sigma: 300 samples at tt of the schematic before
-the layout (`signoff sim signoff/bolmon.toml transfer --corner tt --samples
-300`) gave 1.25 mV against 1.57 mV from the first 40. Forty samples of the
-extracted core outside CI give 1.60 mV at ss_cold and 1.52 mV at ff_hot.
-doc/datasheet.rst gives the typical figures beside the worst.
+The figures below come from `make test` on this revision, which ran `signoff
+run` on both configurations: every bench at the five corners of the
+specification, with the mismatch rows from the transfer bench's 40 fixed-seed
+samples at tt. In signoff/bolmon.toml every bench holds the drawn core from its
+C-only extraction and the bias cell and bias distribution from their
+schematics; signoff/bolmon_core.toml runs the transfer bench on the core's
+extraction with resistance. Noise is an estimate from .noise. Both
+configurations end in SIGNOFF PASS, and signoff/pending lists nothing.
+signoff's table says "met on the schematic" for these rows because the bias
+cells are schematics; the core in them is its extraction. Both stretch rows
+are met. Forty samples give a rough sigma: 300 samples of the schematic at tt
+(`signoff sim signoff/bolmon.toml transfer --corner tt --samples 300
+--schematic`) gave 1.17 mV, and their first 40 gave 1.36 mV, against 0.89 mV
+from the 40 samples of the extraction. doc/datasheet.rst gives the typical
+figures beside the worst.
 
 | Row | Limit | Worst | Where | Least to greatest | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 1.5826 mV | tt, sigma of 40 samples |  | extracted core (C only) | met |
-| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4 | ss_hot |  | extracted core (C only) | met |
-| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 4.0081 | tt sample 8 | 3.9938 to 4.0081 | extracted core (C only) | met |
+| Input offset sigma, untrimmed, V(IN) - V(REF) at zero photocurrent | at most 2 mV | 0.88537 mV | tt, sigma of 40 samples |  | extracted core (C only) | met |
+| Ratio of the range gains, 160 kOhm over 40 kOhm | at least 3.98, at most 4.02 | 4 | tt |  | extracted core (C only) | met |
+| Ratio of the range gains in every mismatch sample | at least 3.98, at most 4.02 | 4.0078 | tt sample 23 | 3.9951 to 4.0078 | extracted core (C only) | met |
 | Ratio of the range gains on the extracted array (signoff/bolmon_core.toml) | at least 3.98, at most 4.02 | 3.9985 | ff_cold | 3.9985 to 3.9989 | extracted core (R and C) | met |
-| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 102.29 dB | ff_hot range_sel=0 | 102.29 to 107.39 dB | extracted core (C only) | met |
-| Phase margin of the transimpedance loop | at least 55 deg | 58.565 deg | ff_hot range_sel=1 | 58.565 to 64.843 deg | extracted core (C only) | met |
-| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 64.333 deg | ff_cold | 64.333 to 74.124 deg | extracted core (C only) | met |
-| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.5292 us | ss_cold range_sel=0 | 0.62634 to 1.5292 us | extracted core (C only) | met |
-| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 122.82 uV | ss_hot | 70.976 to 122.82 uV | estimate from .noise, extracted core | met |
-| Supply current with no input current | at most 160 uA | 147.42 uA | tt | 146.23 to 147.42 uA | extracted core (C only) | met |
-| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7, at most 0.9 V | 0.87006 V | ss_hot | 0.73354 to 0.87006 V | extracted core (C only) | met |
-| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.0011562 % | tt |  | extracted core (C only) | met |
-| Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 0.99999 | ss_hot | 0.99999 to 1 | extracted core (C only) | met |
-| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 3.0868 % | ss_cold range_sel=0 | 0.11593 to 3.0868 % | model against extracted core (C only) | met |
-| Open-loop DC gain, stretch | at least 110 dB | 102.29 dB | ff_hot range_sel=0 | 102.29 to 107.39 dB | extracted core (C only) | missed (stretch) |
-| Input offset sigma, stretch | at most 1.5 mV | 1.5826 mV | tt, sigma of 40 samples |  | extracted core (C only) | missed (stretch) |
-| Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 21.172 dB | ss_hot range_sel=1 sampling=0 | 21.172 to 31.18 dB | extracted core (C only) | met |
-| Settling to 0.1 % of full scale after a full-scale current step, sampling capacitor off | at most 2 us | 1.5895 us | ss_cold range_sel=0 sampling=0 | 0.61202 to 1.5895 us | extracted core (C only) | met |
-| Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5, at most 0.5 mV | 0.32279 mV | ff_hot | -0.27918 to 0.32279 mV | extracted core (C only) | met |
-| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.20787 V | ss_cold | 0.20787 to 0.84298 V | extracted core (C only) | met |
-| Phase margin of the model's OTA on the step bench's load, fitted to the core at the corner | at least 60 deg | 70.827 deg | ss_hot range_sel=1 | 70.827 to 75.448 deg | model fitted to extracted core (C only) | met |
-| OUT in the ota bench, held at mid-scale by the DC-only feedback, both ends of the load range | at least 0.78, at most 0.82 V | 0.80032 V | ff_hot | 0.79972 to 0.80032 V | extracted core (C only) | met |
-| SENSE against REF in the loop bench at mid-scale, where the margins are read | at least -5, at most 5 mV | 0.32201 mV | ff_hot range_sel=0 | -0.2808 to 0.32201 mV | extracted core (C only) | met |
+| Open-loop DC gain at mid-scale output, feedback network and load attached | at least 95 dB | 122.82 dB | ff_hot range_sel=0 | 122.82 to 141.85 dB | extracted core (C only) | met |
+| Phase margin of the transimpedance loop | at least 55 deg | 62.944 deg | ff_hot range_sel=1 | 62.944 to 66.546 deg | extracted core (C only) | met |
+| OTA phase margin with its design load, showing the double pole-zero cancellation | at least 60 deg | 65.143 deg | ff_cold | 65.143 to 76.367 deg | extracted core (C only) | met |
+| Settling to 0.1 % of full scale after a full-scale current step, both edges | at most 2 us | 1.7315 us | ss_hot range_sel=0 | 0.60911 to 1.7315 us | extracted core (C only) | met |
+| Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 123 uV | ss_hot | 71.981 to 123 uV | estimate from .noise, extracted core | met |
+| Supply current with no input current | at most 160 uA | 152.4 uA | tt | 151.09 to 152.4 uA | extracted core (C only) | met |
+| Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7 V, at most 0.9 V | 0.8701 V | ss_hot | 0.73376 to 0.8701 V | extracted core (C only) | met |
+| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.00053948 % | tt |  | extracted core (C only) | met |
+| Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 1 | ss_cold |  | extracted core (C only) | met |
+| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 6.16 % | ss_cold range_sel=1 | 0.63775 to 6.16 % | model against extracted core (C only) | met |
+| Open-loop DC gain, stretch | at least 110 dB | 122.82 dB | ff_hot range_sel=0 | 122.82 to 141.85 dB | extracted core (C only) | met (stretch) |
+| Input offset sigma, stretch | at most 1.5 mV | 0.88537 mV | tt, sigma of 40 samples |  | extracted core (C only) | met (stretch) |
+| Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 19.275 dB | ss_hot range_sel=1 sampling=0 | 19.275 to 29.054 dB | extracted core (C only) | met |
+| Settling to 0.1 % of full scale after a full-scale current step, sampling capacitor off | at most 2 us | 1.7971 us | ss_hot range_sel=0 sampling=0 | 0.59007 to 1.7971 us | extracted core (C only) | met |
+| Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5 mV, at most 0.5 mV | -0.034042 mV | ss_cold | -0.034042 to 0.019981 mV | extracted core (C only) | met |
+| Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.19657 V | ss_cold | 0.19657 to 0.83273 V | extracted core (C only) | met |
+| Phase margin of the model's OTA on the step bench's load, fitted to the core at the corner | at least 60 deg | 72.274 deg | ff_cold range_sel=0 | 72.274 to 78.924 deg | model fitted to extracted core (C only) | met |
+| OUT in the ota bench, held at mid-scale by the DC-only feedback, both ends of the load range | at least 0.78 V, at most 0.82 V | 0.79997 V | ss_cold | 0.79997 to 0.80002 V | extracted core (C only) | met |
+| SENSE against REF in the loop bench at zero, mid and full scale, where the margins are read | at least -5 mV, at most 5 mV | -0.028446 mV | ss_cold frac=1 range_sel=1 | -0.028446 to 0.023903 mV | extracted core (C only) | met |
+| Phase margin of the transimpedance loop at zero, mid and full scale, sampling capacitor attached | at least 55 deg | 60.892 deg | ff_hot frac=1 range_sel=1 | 60.892 to 70.112 deg | extracted core (C only) | met |
+| Highest loop gain past the crossover, up to 100 MHz, below unity, at zero, mid and full scale | at least 6 dB | 21.416 dB | ss_hot frac=0 range_sel=1 | 21.416 to 29.274 dB | extracted core (C only) | met |
+| Open-loop DC gain at zero and full scale, feedback network and load attached | at least 95 dB | 118.29 dB | ff_hot frac=0 range_sel=1 | 118.29 to 145.48 dB | extracted core (C only) | met |
+| OUT against its set point in the ota bench, sourcing 0 and 80 uA of DC load besides the string's current | at least -5 mV, at most 5 mV | -0.029291 mV | ss_cold iload=8e-05 | -0.029291 to 0.023426 mV | extracted core (C only) | met |
+| OTA phase margin with its design load while OUT sources 80 uA of DC load | at least 60 deg | 69.669 deg | ff_cold iload=8e-05 | 69.669 to 82.035 deg | extracted core (C only) | met |
 
-The last seven rows are the project's own. The same benches at eleven crossing
-corners outside CI (`make crossings`, extracted core) meet every row; their
-figures are in doc/crossings.rst.
+The last eleven rows are the project's own. The same benches at eleven crossing
+corners outside CI (`make crossings`, extracted core) are in doc/crossings.rst.
 
 The plots in doc/ are drawn by doc/plots.py from the runs that `make plots`
 leaves in build/signoff, all with the extracted core (C only) and the bias
@@ -139,7 +163,9 @@ the circuit at tt. The loop gain's unity crossing and phase margin are read as
 tb/margin.py reads them, and the noise legend gives the noise bench's own total
 from 1 kHz to 1 MHz. step.png overlays the transistor circuit and the
 Verilog-A model from one run of the model bench, at the corner and range of
-the slowest step (ss_cold, 160 kOhm range).
+the slowest step (ss_cold, 160 kOhm range). These plots were drawn before the
+class-AB control and the pair's cascodes were added, and they have not been
+redrawn since.
 
 ## Model
 
