@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make crossings``, which calls ``signoff sim tb/crossings.toml BENCH --corner CORNER`` once for each bench and corner, with ``--at range_sel=0,1 --at sampling=0,1`` for loop and step and ``--samples 0`` for transfer. signoff sim reports bolmon_bias, bolmon_biasdist as simulated from their schematics, and every other cell from its extracted layout. A figure is judged against the specification's rows and the project's own, except for offset_sigma, gain_ratio_mismatch, supply_current, function_typ, dc_gain_stretch, offset_sigma_stretch, which hold at the typical corner only, need mismatch samples or are stretch rows.
+The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make crossings``, which calls ``signoff sim tb/crossings.toml BENCH --corner CORNER`` once for each bench and corner, with ``--at range_sel=0,1 --at sampling=0,1 --at frac=0,0.5,1`` for loop, ``--at range_sel=0,1 --at sampling=0,1`` for step and ``--samples 0`` for transfer. signoff sim reports bolmon_bias, bolmon_biasdist as simulated from their schematics, and every other cell from its extracted layout. A figure is judged against the specification's rows and the project's own, except for offset_sigma, gain_ratio_mismatch, supply_current, function_typ, dc_gain_stretch, offset_sigma_stretch, which hold at the typical corner only, need mismatch samples or are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -14,332 +14,332 @@ The crossing corners of tb/crossings.toml were simulated on 2026-12-25 by ``make
      - Status
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.9673, out_dc = 0.79963, crossings = 1, f_cross = 6.1449e+06 to 1.144e+07, pm_deg = 72.132, gain_margin_db = 13.755 to 18.157
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 3.9673, out_dc = 0.79997, out_error_mv = -0.03245, crossings = 1, f_cross = 5.9844e+06 to 1.131e+07, pm_deg = 72.731, gain_margin_db = 12.33 to 16.745
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.9673, sense_mv = -0.3702 (range_sel=1 sampling=0), dc_gain_db = 108.89 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6831e+06 to 3.7679e+06, pm_deg = 64.439 (range_sel=1 sampling=1), gain_margin_db = 23.129 (range_sel=1 sampling=0)
+     - iref_ua = 3.9673, sense_mv = -0.032241 (range_sel=0 sampling=0 frac=0), -0.032453 (range_sel=1 sampling=0 frac=0.5), -0.032565 (range_sel=1 sampling=0 frac=1), dc_gain_db = 129.31 (range_sel=1 sampling=0 frac=0), 141.27 (range_sel=0 sampling=0 frac=0.5), 141.08 (range_sel=1 sampling=0 frac=1), crossings = 1, f_cross = 1.5096e+06 to 3.4944e+06, pm_deg = 67.318 (range_sel=0 sampling=1 frac=0), 66.362 (range_sel=0 sampling=1 frac=0.5), 64.296 (range_sel=1 sampling=1 frac=1), gain_margin_db = 21.017 (range_sel=1 sampling=0 frac=0), 21.432 (range_sel=1 sampling=0 frac=0.5), 21.956 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - step
-     - iref_ua = 3.9673, settle_rise_us = 1.1213 to 1.2379, settle_fall_us = 1.1158 to 1.2561, settle_us = 1.2561 (range_sel=0 sampling=0)
+     - iref_ua = 3.9673, settle_rise_us = 1.0598 to 1.6524, settle_fall_us = 1.0703 to 1.6482, settle_us = 1.6524 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - transfer
-     - vos_mv = -0.36817, gain_ratio = 4, gain_error_pct = 10.197, step_ratio_min = 1, rt_high_kohm = 176.31, rt_low_kohm = 44.078, iref_ua = 3.9673
+     - vos_mv = -0.035711, gain_ratio = 4, gain_error_pct = 10.197, step_ratio_min = 1, rt_high_kohm = 176.32, rt_low_kohm = 44.079, iref_ua = 3.9673
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - startup
-     - idd_a = -0.00011745 to -0.00011357, out_v = 0.84183, iref_a = 3.9673e-06, idd_ua = 113.57 to 117.45, iref_ua = 3.9673
+     - idd_a = -0.00012133 to -0.00011711, out_v = 0.84217, iref_a = 3.9673e-06, idd_ua = 117.11 to 121.33, iref_ua = 3.9673
      - out_v 0.7 to 0.9 V
      - met
    * - ss_cold_hv (ss, 1.98 V, -40 C, high R and C)
      - headroom
-     - tail_vds = 0.56366, iref_ua = 3.9673
+     - tail_vds = 0.55251, iref_ua = 3.9673
      - tail_vds at least 0.15 V
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - ota
-     - iref_ua = 6.3326, out_dc = 0.8004, crossings = 1, f_cross = 7.8732e+06 to 1.5583e+07, pm_deg = 67.871, gain_margin_db = 12.7 to 16.965
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 6.3326, out_dc = 0.80003, out_error_mv = 0.026023, crossings = 1, f_cross = 8.2226e+06 to 1.611e+07, pm_deg = 68.577, gain_margin_db = 11.133 to 15.182
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - loop
-     - iref_ua = 6.3326, sense_mv = 0.39965 (range_sel=0 sampling=0), dc_gain_db = 97.099 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.1739e+06 to 4.6643e+06, pm_deg = 57.949 (range_sel=1 sampling=1), gain_margin_db = 20.79 (range_sel=1 sampling=0)
+     - iref_ua = 6.3326, sense_mv = 0.0269 (range_sel=1 sampling=0 frac=0), 0.026074 (range_sel=0 sampling=0 frac=0.5), 0.025532 (range_sel=0 sampling=0 frac=1), dc_gain_db = 111.53 (range_sel=1 sampling=0 frac=0), 118.78 (range_sel=0 sampling=0 frac=0.5), 120.11 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 1.9921e+06 to 4.4931e+06, pm_deg = 62.759 (range_sel=0 sampling=1 frac=0), 62.187 (range_sel=1 sampling=1 frac=0.5), 59.223 (range_sel=1 sampling=1 frac=1), gain_margin_db = 18.495 (range_sel=1 sampling=0 frac=0), 18.681 (range_sel=1 sampling=0 frac=0.5), 19.047 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - step
-     - iref_ua = 6.3326, settle_rise_us = 0.65079 to 1.0923, settle_fall_us = 0.63755 to 1.122, settle_us = 1.122 (range_sel=0 sampling=0)
+     - iref_ua = 6.3326, settle_rise_us = 0.63036 to 1.1537, settle_fall_us = 0.59951 to 1.1797, settle_us = 1.1797 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - transfer
-     - vos_mv = 0.4037, gain_ratio = 4, gain_error_pct = 11.579, step_ratio_min = 0.99996, rt_high_kohm = 141.48, rt_low_kohm = 35.368, iref_ua = 6.3326
+     - vos_mv = 0.021014, gain_ratio = 4, gain_error_pct = 11.576, step_ratio_min = 1, rt_high_kohm = 141.48, rt_low_kohm = 35.37, iref_ua = 6.3326
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - startup
-     - idd_a = -0.00018628 to -0.00018604, out_v = 0.75523, iref_a = 6.3326e-06, idd_ua = 186.04 to 186.28, iref_ua = 6.3326
+     - idd_a = -0.00019266 to -0.00019239, out_v = 0.75485, iref_a = 6.3326e-06, idd_ua = 192.39 to 192.66, iref_ua = 6.3326
      - out_v 0.7 to 0.9 V
      - met
    * - ff_hot_lv (ff, 1.62 V, 85 C, low R and C)
      - headroom
-     - tail_vds = 0.48686, iref_ua = 6.3326
+     - tail_vds = 0.47645, iref_ua = 6.3326
      - tail_vds at least 0.15 V
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - ota
-     - iref_ua = 5.2459, out_dc = 0.79992, crossings = 1, f_cross = 8.9019e+06 to 1.7142e+07, pm_deg = 65.799, gain_margin_db = 12.062 to 16.141
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 5.2459, out_dc = 0.79999, out_error_mv = -0.010608, crossings = 1, f_cross = 8.705e+06 to 1.6965e+07, pm_deg = 65.865, gain_margin_db = 10.616 to 14.671
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - loop
-     - iref_ua = 5.2459, sense_mv = -0.074191 (range_sel=1 sampling=0), dc_gain_db = 103.51 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.3637e+06 to 5.2245e+06, pm_deg = 60.085 (range_sel=1 sampling=1), gain_margin_db = 19.817 (range_sel=1 sampling=0)
+     - iref_ua = 5.2459, sense_mv = -0.010346 (range_sel=0 sampling=0 frac=0), -0.010598 (range_sel=1 sampling=0 frac=0.5), -0.010753 (range_sel=1 sampling=0 frac=1), dc_gain_db = 121.64 (range_sel=1 sampling=0 frac=0), 135.01 (range_sel=0 sampling=0 frac=0.5), 135.43 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 2.1096e+06 to 4.7775e+06, pm_deg = 63.076 (range_sel=0 sampling=1 frac=0), 62.315 (range_sel=0 sampling=1 frac=0.5), 60.696 (range_sel=1 sampling=1 frac=1), gain_margin_db = 18.015 (range_sel=1 sampling=0 frac=0), 18.319 (range_sel=1 sampling=0 frac=0.5), 18.696 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - step
-     - iref_ua = 5.2459, settle_rise_us = 0.60384 to 1.0031, settle_fall_us = 0.58826 to 1.0285, settle_us = 1.0285 (range_sel=0 sampling=0)
+     - iref_ua = 5.2459, settle_rise_us = 0.57378 to 1.1084, settle_fall_us = 0.54143 to 1.1267, settle_us = 1.1267 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - transfer
-     - vos_mv = -0.072185, gain_ratio = 4, gain_error_pct = 17.465, step_ratio_min = 0.99999, rt_high_kohm = 132.06, rt_low_kohm = 33.014, iref_ua = 5.2459
+     - vos_mv = -0.016388, gain_ratio = 4, gain_error_pct = 17.464, step_ratio_min = 1, rt_high_kohm = 132.06, rt_low_kohm = 33.014, iref_ua = 5.2459
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - startup
-     - idd_a = -0.00014647 to -0.00014635, out_v = 0.73113, iref_a = 5.2459e-06, idd_ua = 146.35 to 146.47, iref_ua = 5.2459
+     - idd_a = -0.00015113 to -0.00015101, out_v = 0.73119, iref_a = 5.2459e-06, idd_ua = 151.01 to 151.13, iref_ua = 5.2459
      - out_v 0.7 to 0.9 V
      - met
    * - ss_lowp_cold (ss, 1.62 V, -40 C, low R and C)
      - headroom
-     - tail_vds = 0.1918, iref_ua = 5.2459
+     - tail_vds = 0.18132, iref_ua = 5.2459
      - tail_vds at least 0.15 V
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - ota
-     - iref_ua = 6.7781, out_dc = 0.80044, crossings = 1, f_cross = 7.6515e+06 to 1.5624e+07, pm_deg = 67.377, gain_margin_db = 12.575 to 16.529
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 6.7781, out_dc = 0.80002, out_error_mv = 0.022003, crossings = 1, f_cross = 7.8511e+06 to 1.6024e+07, pm_deg = 67.936, gain_margin_db = 11.051 to 14.839
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - loop
-     - iref_ua = 6.7781, sense_mv = 0.44163 (range_sel=0 sampling=0), dc_gain_db = 97.811 (range_sel=0 sampling=0), crossings = 1, f_cross = 2.2767e+06 to 4.8645e+06, pm_deg = 56.006 (range_sel=1 sampling=1), gain_margin_db = 19.071 (range_sel=1 sampling=0)
+     - iref_ua = 6.7781, sense_mv = 0.022742 (range_sel=1 sampling=0 frac=0), 0.022048 (range_sel=0 sampling=0 frac=0.5), 0.021715 (range_sel=0 sampling=0 frac=1), dc_gain_db = 112.99 (range_sel=1 sampling=0 frac=0), 120.48 (range_sel=0 sampling=0 frac=0.5), 129.93 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 2.057e+06 to 4.623e+06, pm_deg = 63.159 (range_sel=0 sampling=1 frac=0), 60.443 (range_sel=1 sampling=1 frac=0.5), 57.08 (range_sel=1 sampling=1 frac=1), gain_margin_db = 16.927 (range_sel=1 sampling=0 frac=0), 17.128 (range_sel=1 sampling=0 frac=0.5), 17.525 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - step
-     - iref_ua = 6.7781, settle_rise_us = 0.65988 to 1.0488, settle_fall_us = 0.64521 to 1.0814, settle_us = 1.0814 (range_sel=0 sampling=0)
+     - iref_ua = 6.7781, settle_rise_us = 0.64977 to 1.1287, settle_fall_us = 0.60301 to 1.1519, settle_us = 1.1519 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - transfer
-     - vos_mv = 0.44283, gain_ratio = 4, gain_error_pct = 12.259, step_ratio_min = 0.99996, rt_high_kohm = 140.39, rt_low_kohm = 35.096, iref_ua = 6.7781
+     - vos_mv = 0.014602, gain_ratio = 4, gain_error_pct = 12.256, step_ratio_min = 1, rt_high_kohm = 140.39, rt_low_kohm = 35.098, iref_ua = 6.7781
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - startup
-     - idd_a = -0.0001893 to -0.00018916, out_v = 0.75254, iref_a = 6.7781e-06, idd_ua = 189.16 to 189.3, iref_ua = 6.7781
+     - idd_a = -0.00019592 to -0.00019576, out_v = 0.75212, iref_a = 6.7781e-06, idd_ua = 195.76 to 195.92, iref_ua = 6.7781
      - out_v 0.7 to 0.9 V
      - met
    * - ss_lowp_hot (ss, 1.62 V, 85 C, low R and C)
      - headroom
-     - tail_vds = 0.44638, iref_ua = 6.7781
+     - tail_vds = 0.43858, iref_ua = 6.7781
      - tail_vds at least 0.15 V
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.6751, out_dc = 0.79955, crossings = 1, f_cross = 6.258e+06 to 1.1405e+07, pm_deg = 71.836, gain_margin_db = 13.589 to 18.005
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 3.6751, out_dc = 0.79998, out_error_mv = -0.022252, crossings = 1, f_cross = 6.3678e+06 to 1.1587e+07, pm_deg = 72.981, gain_margin_db = 12.238 to 16.537
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.6751, sense_mv = -0.45417 (range_sel=1 sampling=0), dc_gain_db = 106.33 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.6117e+06 to 3.6964e+06, pm_deg = 66.104 (range_sel=0 sampling=1), gain_margin_db = 23.459 (range_sel=1 sampling=0)
+     - iref_ua = 3.6751, sense_mv = -0.021952 (range_sel=0 sampling=0 frac=0), -0.022256 (range_sel=1 sampling=1 frac=0.5), -0.022345 (range_sel=1 sampling=0 frac=1), dc_gain_db = 130.67 (range_sel=1 sampling=0 frac=0), 133.22 (range_sel=0 sampling=0 frac=0.5), 140.71 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 1.488e+06 to 3.5719e+06, pm_deg = 68.307 (range_sel=0 sampling=1 frac=0), 67.279 (range_sel=0 sampling=1 frac=0.5), 65.913 (range_sel=0 sampling=1 frac=1), gain_margin_db = 21.247 (range_sel=1 sampling=0 frac=0), 21.555 (range_sel=1 sampling=0 frac=0.5), 22.171 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - step
-     - iref_ua = 3.6751, settle_rise_us = 1.1137 to 1.2609, settle_fall_us = 1.1064 to 1.2854, settle_us = 1.2854 (range_sel=0 sampling=0)
+     - iref_ua = 3.6751, settle_rise_us = 1.0724 to 1.6678, settle_fall_us = 1.0652 to 1.6977, settle_us = 1.6977 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - transfer
-     - vos_mv = -0.44982, gain_ratio = 4, gain_error_pct = 11.051, step_ratio_min = 1, rt_high_kohm = 177.68, rt_low_kohm = 44.42, iref_ua = 3.6751
+     - vos_mv = -0.024658, gain_ratio = 4, gain_error_pct = 11.051, step_ratio_min = 1, rt_high_kohm = 177.68, rt_low_kohm = 44.42, iref_ua = 3.6751
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - startup
-     - idd_a = -0.00011655 to -0.00011098, out_v = 0.84517, iref_a = 3.6751e-06, idd_ua = 110.98 to 116.56, iref_ua = 3.6751
+     - idd_a = -0.00012032 to -0.0001143, out_v = 0.8456, iref_a = 3.6751e-06, idd_ua = 114.3 to 120.32, iref_ua = 3.6751
      - out_v 0.7 to 0.9 V
      - met
    * - ff_highp_cold (ff, 1.98 V, -40 C, high R and C)
      - headroom
-     - tail_vds = 0.60097, iref_ua = 3.6751
+     - tail_vds = 0.58757, iref_ua = 3.6751
      - tail_vds at least 0.15 V
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - ota
-     - iref_ua = 4.6896, out_dc = 0.79979, crossings = 1, f_cross = 5.5771e+06 to 1.0469e+07, pm_deg = 72.967, gain_margin_db = 14.295 to 18.721
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 4.6896, out_dc = 0.79999, out_error_mv = -0.013035, crossings = 1, f_cross = 5.7804e+06 to 1.0786e+07, pm_deg = 74.219, gain_margin_db = 12.773 to 17.037
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - loop
-     - iref_ua = 4.6896, sense_mv = -0.20867 (range_sel=1 sampling=0), dc_gain_db = 103.96 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.5355e+06 to 3.4064e+06, pm_deg = 64.192 (range_sel=1 sampling=1), gain_margin_db = 23.61 (range_sel=1 sampling=0)
+     - iref_ua = 4.6896, sense_mv = -0.012558 (range_sel=0 sampling=0 frac=0), -0.013058 (range_sel=1 sampling=0 frac=0.5), -0.013317 (range_sel=1 sampling=0 frac=1), dc_gain_db = 125.76 (range_sel=1 sampling=0 frac=0), 129.67 (range_sel=0 sampling=0 frac=0.5), 129.37 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 1.4137e+06 to 3.3126e+06, pm_deg = 67.779 (range_sel=0 sampling=1 frac=0), 66.884 (range_sel=0 sampling=1 frac=0.5), 65.082 (range_sel=1 sampling=1 frac=1), gain_margin_db = 21.19 (range_sel=1 sampling=0 frac=0), 21.437 (range_sel=1 sampling=0 frac=0.5), 21.915 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - step
-     - iref_ua = 4.6896, settle_rise_us = 1.2116 to 1.3359, settle_fall_us = 1.2034 to 1.3621, settle_us = 1.3621 (range_sel=0 sampling=0)
+     - iref_ua = 4.6896, settle_rise_us = 1.1907 to 1.7041, settle_fall_us = 1.1692 to 1.7556, settle_us = 1.7556 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - transfer
-     - vos_mv = -0.20294, gain_ratio = 4, gain_error_pct = 18.061, step_ratio_min = 1, rt_high_kohm = 188.9, rt_low_kohm = 47.224, iref_ua = 4.6896
+     - vos_mv = -0.016478, gain_ratio = 4, gain_error_pct = 18.062, step_ratio_min = 1, rt_high_kohm = 188.9, rt_low_kohm = 47.225, iref_ua = 4.6896
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - startup
-     - idd_a = -0.00014414 to -0.00013845, out_v = 0.87355, iref_a = 4.6896e-06, idd_ua = 138.45 to 144.13, iref_ua = 4.6896
+     - idd_a = -0.00014895 to -0.00014281, out_v = 0.87375, iref_a = 4.6896e-06, idd_ua = 142.81 to 148.95, iref_ua = 4.6896
      - out_v 0.7 to 0.9 V
      - met
    * - ff_highp_hot (ff, 1.98 V, 85 C, high R and C)
      - headroom
-     - tail_vds = 0.86553, iref_ua = 4.6896
+     - tail_vds = 0.85428, iref_ua = 4.6896
      - tail_vds at least 0.15 V
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - ota
-     - iref_ua = 3.4605, out_dc = 0.79964, crossings = 1, f_cross = 5.5398e+06 to 1.0097e+07, pm_deg = 73.312, gain_margin_db = 14.069 to 18.462
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 3.4605, out_dc = 0.79998, out_error_mv = -0.019667, crossings = 1, f_cross = 5.5412e+06 to 1.0241e+07, pm_deg = 74.414, gain_margin_db = 12.664 to 17.011
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - loop
-     - iref_ua = 3.4605, sense_mv = -0.36384 (range_sel=1 sampling=0), dc_gain_db = 104.09 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.4956e+06 to 3.3335e+06, pm_deg = 64.369 (range_sel=0 sampling=1), gain_margin_db = 23.147 (range_sel=1 sampling=0)
+     - iref_ua = 3.4605, sense_mv = -0.019299 (range_sel=0 sampling=0 frac=0), -0.019671 (range_sel=1 sampling=0 frac=0.5), -0.019795 (range_sel=1 sampling=0 frac=1), dc_gain_db = 126.18 (range_sel=1 sampling=0 frac=0), 130.24 (range_sel=0 sampling=0 frac=0.5), 138.26 (range_sel=1 sampling=0 frac=1), crossings = 1, f_cross = 1.3714e+06 to 3.1886e+06, pm_deg = 66.505 (range_sel=0 sampling=1 frac=0), 65.375 (range_sel=0 sampling=1 frac=0.5), 63.167 (range_sel=0 sampling=1 frac=1), gain_margin_db = 20.879 (range_sel=1 sampling=0 frac=0), 21.28 (range_sel=1 sampling=0 frac=0.5), 22.035 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - step
-     - iref_ua = 3.4605, settle_rise_us = 1.0811 to 1.6488, settle_fall_us = 1.071 to 1.6813, settle_us = 1.6813 (range_sel=0 sampling=0)
+     - iref_ua = 3.4605, settle_rise_us = 1.0181 to 1.7887, settle_fall_us = 1.0084 to 1.815, settle_us = 1.815 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - transfer
-     - vos_mv = -0.35876, gain_ratio = 4, gain_error_pct = 11.05, step_ratio_min = 0.99999, rt_high_kohm = 177.68, rt_low_kohm = 44.42, iref_ua = 3.4605
+     - vos_mv = -0.02357, gain_ratio = 4, gain_error_pct = 11.051, step_ratio_min = 1, rt_high_kohm = 177.68, rt_low_kohm = 44.42, iref_ua = 3.4605
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - startup
-     - idd_a = -0.00010567 to -0.00010021, out_v = 0.84526, iref_a = 3.4605e-06, idd_ua = 100.2 to 105.67, iref_ua = 3.4605
+     - idd_a = -0.00010904 to -0.00010316, out_v = 0.84561, iref_a = 3.4605e-06, idd_ua = 103.16 to 109.04, iref_ua = 3.4605
      - out_v 0.7 to 0.9 V
      - met
    * - ff_highp_cold_lv (ff, 1.62 V, -40 C, high R and C)
      - headroom
-     - tail_vds = 0.24508, iref_ua = 3.4605
+     - tail_vds = 0.23155, iref_ua = 3.4605
      - tail_vds at least 0.15 V
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - ota
-     - iref_ua = 4.0205, out_dc = 0.79982, crossings = 1, f_cross = 6.7985e+06 to 1.2648e+07, pm_deg = 69.928, gain_margin_db = 13.171 to 17.571
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 4.0205, out_dc = 0.79999, out_error_mv = -0.0094363, crossings = 1, f_cross = 6.8245e+06 to 1.2908e+07, pm_deg = 70.509, gain_margin_db = 11.601 to 15.948
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - loop
-     - iref_ua = 4.0205, sense_mv = -0.18503 (range_sel=1 sampling=0), dc_gain_db = 102.4 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8207e+06 to 4.0176e+06, pm_deg = 62.301 (range_sel=1 sampling=1), gain_margin_db = 22.332 (range_sel=1 sampling=0)
+     - iref_ua = 4.0205, sense_mv = -0.0090593 (range_sel=0 sampling=1 frac=0), -0.0094353 (range_sel=1 sampling=1 frac=0.5), -0.0095486 (range_sel=1 sampling=0 frac=1), dc_gain_db = 122.71 (range_sel=1 sampling=0 frac=0), 129.47 (range_sel=0 sampling=0 frac=0.5), 139.13 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 1.6688e+06 to 3.7963e+06, pm_deg = 64.404 (range_sel=0 sampling=1 frac=0), 63.639 (range_sel=0 sampling=1 frac=0.5), 61.995 (range_sel=0 sampling=1 frac=1), gain_margin_db = 20.002 (range_sel=1 sampling=0 frac=0), 20.339 (range_sel=1 sampling=0 frac=0.5), 20.877 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - step
-     - iref_ua = 4.0205, settle_rise_us = 0.82111 to 1.3223, settle_fall_us = 0.80544 to 1.3563, settle_us = 1.3563 (range_sel=0 sampling=0)
+     - iref_ua = 4.0205, settle_rise_us = 0.78356 to 1.4281, settle_fall_us = 0.74237 to 1.455, settle_us = 1.455 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - transfer
-     - vos_mv = -0.17859, gain_ratio = 4, gain_error_pct = 2.8201, step_ratio_min = 0.99998, rt_high_kohm = 155.49, rt_low_kohm = 38.872, iref_ua = 4.0205
+     - vos_mv = -0.01358, gain_ratio = 4, gain_error_pct = 2.8181, step_ratio_min = 1, rt_high_kohm = 155.49, rt_low_kohm = 38.873, iref_ua = 4.0205
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - startup
-     - idd_a = -0.00011927 to -0.0001181, out_v = 0.78979, iref_a = 4.0205e-06, idd_ua = 118.1 to 119.28, iref_ua = 4.0205
+     - idd_a = -0.00012294 to -0.00012165, out_v = 0.78996, iref_a = 4.0205e-06, idd_ua = 121.65 to 122.94, iref_ua = 4.0205
      - out_v 0.7 to 0.9 V
      - met
    * - sf_cold (sf, 1.62 V, -40 C, typical R and C)
      - headroom
-     - tail_vds = 0.16806, iref_ua = 4.0205
+     - tail_vds = 0.15749, iref_ua = 4.0205
      - tail_vds at least 0.15 V
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - ota
-     - iref_ua = 5.2411, out_dc = 0.80014, crossings = 1, f_cross = 6.0389e+06 to 1.1738e+07, pm_deg = 69.938, gain_margin_db = 13.766 to 18.081
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 5.2411, out_dc = 0.8, out_error_mv = 0.0047732, crossings = 1, f_cross = 6.1881e+06 to 1.2056e+07, pm_deg = 72.701, gain_margin_db = 12.361 to 16.449
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - loop
-     - iref_ua = 5.2411, sense_mv = 0.14314 (range_sel=0 sampling=0), dc_gain_db = 99.547 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7865e+06 to 3.8118e+06, pm_deg = 58.51 (range_sel=1 sampling=1), gain_margin_db = 21.62 (range_sel=1 sampling=0)
+     - iref_ua = 5.2411, sense_mv = 0.0051536 (range_sel=1 sampling=0 frac=0), 0.0047666 (range_sel=0 sampling=0 frac=0.5), 0.0045135 (range_sel=0 sampling=0 frac=1), dc_gain_db = 119.43 (range_sel=1 sampling=0 frac=0), 126.98 (range_sel=0 sampling=0 frac=0.5), 127.94 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 1.6354e+06 to 3.6558e+06, pm_deg = 64.135 (range_sel=0 sampling=1 frac=0), 62.841 (range_sel=1 sampling=1 frac=0.5), 59.153 (range_sel=1 sampling=1 frac=1), gain_margin_db = 19.261 (range_sel=1 sampling=0 frac=0), 19.495 (range_sel=1 sampling=0 frac=0.5), 20.037 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - step
-     - iref_ua = 5.2411, settle_rise_us = 0.90765 to 1.3501, settle_fall_us = 0.89624 to 1.3832, settle_us = 1.3832 (range_sel=0 sampling=0)
+     - iref_ua = 5.2411, settle_rise_us = 0.89718 to 1.4555, settle_fall_us = 0.85377 to 1.4829, settle_us = 1.4829 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - transfer
-     - vos_mv = 0.14596, gain_ratio = 4, gain_error_pct = 3.3141, step_ratio_min = 0.99997, rt_high_kohm = 165.3, rt_low_kohm = 41.325, iref_ua = 5.2411
+     - vos_mv = -0.0011051, gain_ratio = 4, gain_error_pct = 3.3158, step_ratio_min = 1, rt_high_kohm = 165.31, rt_low_kohm = 41.326, iref_ua = 5.2411
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - startup
-     - idd_a = -0.00015386 to -0.00015254, out_v = 0.81473, iref_a = 5.2411e-06, idd_ua = 152.54 to 153.86, iref_ua = 5.2411
+     - idd_a = -0.00015921 to -0.00015775, out_v = 0.81459, iref_a = 5.2411e-06, idd_ua = 157.75 to 159.21, iref_ua = 5.2411
      - out_v 0.7 to 0.9 V
      - met
    * - sf_hot (sf, 1.62 V, 85 C, typical R and C)
      - headroom
-     - tail_vds = 0.42791, iref_ua = 5.2411
+     - tail_vds = 0.4189, iref_ua = 5.2411
      - tail_vds at least 0.15 V
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - ota
-     - iref_ua = 4.336, out_dc = 0.79974, crossings = 1, f_cross = 7.0327e+06 to 1.3217e+07, pm_deg = 70.085, gain_margin_db = 13.166 to 17.426
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 4.336, out_dc = 0.79997, out_error_mv = -0.025815, crossings = 1, f_cross = 6.8369e+06 to 1.3055e+07, pm_deg = 70.468, gain_margin_db = 11.793 to 16.065
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - loop
-     - iref_ua = 4.336, sense_mv = -0.26189 (range_sel=1 sampling=0), dc_gain_db = 105.37 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.8564e+06 to 4.1447e+06, pm_deg = 63.795 (range_sel=1 sampling=1), gain_margin_db = 21.028 (range_sel=1 sampling=0)
+     - iref_ua = 4.336, sense_mv = -0.025528 (range_sel=0 sampling=0 frac=0), -0.025813 (range_sel=1 sampling=0 frac=0.5), -0.02596 (range_sel=1 sampling=0 frac=1), dc_gain_db = 124.85 (range_sel=1 sampling=0 frac=0), 137.4 (range_sel=0 sampling=0 frac=0.5), 136.74 (range_sel=1 sampling=0 frac=1), crossings = 1, f_cross = 1.6651e+06 to 3.7828e+06, pm_deg = 64.959 (range_sel=0 sampling=1 frac=0), 64.046 (range_sel=0 sampling=1 frac=0.5), 62.584 (range_sel=0 sampling=1 frac=1), gain_margin_db = 19.218 (range_sel=1 sampling=0 frac=0), 19.587 (range_sel=1 sampling=0 frac=0.5), 20.113 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - step
-     - iref_ua = 4.336, settle_rise_us = 0.83024 to 1.3068, settle_fall_us = 0.81383 to 1.3391, settle_us = 1.3391 (range_sel=0 sampling=0)
+     - iref_ua = 4.336, settle_rise_us = 0.76036 to 1.4458, settle_fall_us = 0.74636 to 1.4577, settle_us = 1.4577 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - transfer
-     - vos_mv = -0.26055, gain_ratio = 4, gain_error_pct = 2.82, step_ratio_min = 0.99999, rt_high_kohm = 155.49, rt_low_kohm = 38.872, iref_ua = 4.336
+     - vos_mv = -0.031325, gain_ratio = 4, gain_error_pct = 2.8184, step_ratio_min = 1, rt_high_kohm = 155.49, rt_low_kohm = 38.873, iref_ua = 4.336
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - startup
-     - idd_a = -0.00012426 to -0.00012312, out_v = 0.78971, iref_a = 4.336e-06, idd_ua = 123.12 to 124.26, iref_ua = 4.336
+     - idd_a = -0.00012826 to -0.00012701, out_v = 0.78994, iref_a = 4.336e-06, idd_ua = 127.01 to 128.26, iref_ua = 4.336
      - out_v 0.7 to 0.9 V
      - met
    * - fs_cold (fs, 1.62 V, -40 C, typical R and C)
      - headroom
-     - tail_vds = 0.27057, iref_ua = 4.336
+     - tail_vds = 0.25716, iref_ua = 4.336
      - tail_vds at least 0.15 V
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - ota
-     - iref_ua = 5.5586, out_dc = 0.80011, crossings = 1, f_cross = 6.2497e+06 to 1.2199e+07, pm_deg = 71.092, gain_margin_db = 13.724 to 17.876
-     - out_dc 0.78 to 0.82 V, pm_deg at least 60 deg
+     - iref_ua = 5.5586, out_dc = 0.8, out_error_mv = -0.0040268, crossings = 1, f_cross = 6.4604e+06 to 1.2566e+07, pm_deg = 70.27, gain_margin_db = 11.691 to 15.771
+     - out_dc 0.78 to 0.82 V, out_error_mv -5 to 5 mV, pm_deg at least 60 deg
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - loop
-     - iref_ua = 5.5586, sense_mv = 0.10588 (range_sel=0 sampling=0), dc_gain_db = 100.46 (range_sel=0 sampling=0), crossings = 1, f_cross = 1.7828e+06 to 3.8624e+06, pm_deg = 60.928 (range_sel=1 sampling=1), gain_margin_db = 20.427 (range_sel=1 sampling=0)
+     - iref_ua = 5.5586, sense_mv = -0.00196 (range_sel=0 sampling=0 frac=0), -0.0040346 (range_sel=1 sampling=0 frac=0.5), -0.0046192 (range_sel=1 sampling=0 frac=1), dc_gain_db = 110.57 (range_sel=1 sampling=0 frac=0), 115.57 (range_sel=0 sampling=0 frac=0.5), 122.68 (range_sel=0 sampling=0 frac=1), crossings = 1, f_cross = 1.6266e+06 to 3.6973e+06, pm_deg = 65.135 (range_sel=0 sampling=1 frac=0), 64.58 (range_sel=0 sampling=1 frac=0.5), 60.95 (range_sel=1 sampling=1 frac=1), gain_margin_db = 18.292 (range_sel=1 sampling=0 frac=0), 18.538 (range_sel=1 sampling=0 frac=0.5), 19.121 (range_sel=1 sampling=0 frac=1)
      - sense_mv -5 to 5 mV, dc_gain_db at least 95 dB, pm_deg at least 55 deg, gain_margin_db at least 6 dB
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - step
-     - iref_ua = 5.5586, settle_rise_us = 0.90515 to 1.3695, settle_fall_us = 0.89188 to 1.4018, settle_us = 1.4018 (range_sel=0 sampling=0)
+     - iref_ua = 5.5586, settle_rise_us = 0.88442 to 1.4786, settle_fall_us = 0.84923 to 1.4985, settle_us = 1.4985 (range_sel=0 sampling=0)
      - settle_us at most 2 us
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - transfer
-     - vos_mv = 0.1051, gain_ratio = 4, gain_error_pct = 3.314, step_ratio_min = 0.99999, rt_high_kohm = 165.3, rt_low_kohm = 41.325, iref_ua = 5.5586
+     - vos_mv = -0.0097097, gain_ratio = 4, gain_error_pct = 3.3152, step_ratio_min = 1, rt_high_kohm = 165.3, rt_low_kohm = 41.326, iref_ua = 5.5586
      - vos_mv -0.5 to 0.5 mV, gain_ratio 3.98 to 4.02, step_ratio_min at least 0.5
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - startup
-     - idd_a = -0.00015826 to -0.00015701, out_v = 0.81469, iref_a = 5.5586e-06, idd_ua = 157.01 to 158.26, iref_ua = 5.5586
+     - idd_a = -0.00016362 to -0.00016225, out_v = 0.81458, iref_a = 5.5586e-06, idd_ua = 162.25 to 163.62, iref_ua = 5.5586
      - out_v 0.7 to 0.9 V
      - met
    * - fs_hot (fs, 1.62 V, 85 C, typical R and C)
      - headroom
-     - tail_vds = 0.5302, iref_ua = 5.5586
+     - tail_vds = 0.51998, iref_ua = 5.5586
      - tail_vds at least 0.15 V
      - met
 

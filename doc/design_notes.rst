@@ -247,7 +247,10 @@ DC gain of 102.5 dB against the 110 dB stretch row
   slowest step 1.63 us (1.62 before). The systematic offset is now -0.03 to
   +0.03 mV, since the pair's Vds no longer follows X against A. The supply
   current at tt rises by 2.5 uA to 149.6 uA. These figures are from the
-  schematic, since the layout does not draw the new devices yet.
+  schematic. With the cascodes, the class-AB control and the larger pair all
+  drawn, the extracted core reads 122.8 dB at mid-scale (ff_hot, 160 kOhm
+  range) and 118.3 dB at zero scale (ff_hot, 40 kOhm range) in ``make test``,
+  so the stretch row is met.
 
 Offset sigma of 1.25 mV against a design target of 1.2 mV
   The stretch row asks for 1.5 mV over the 40 fixed-seed samples at tt, and
@@ -316,8 +319,16 @@ Offset sigma of 1.25 mV against a design target of 1.2 mV
   1.454 mV over the row's 40. Every other row holds at the five corners. The
   DC gain rose to 99.8 dB at ss_hot, the systematic offset reads -0.22 to
   +0.27 mV, the noise 121 uV at ss_hot and the settling 1.55 us, and the
-  supply current is still 147 uA at tt. The extracted core has not been run
-  with these sizes.
+  supply current is still 147 uA at tt.
+
+  With the pair's cascodes added (previous note) the schematic gives
+  1.17 mV over 300 samples and 1.36 mV over the row's 40, since the cascodes
+  hold the pair's Vds and leave the mirror's share as it was. The extracted
+  core reads 0.89 mV over the row's 40 in ``make test``. That is below what
+  the budget expects, and we take it as a draw of the extraction's own: Magic
+  writes one device a finger, so each finger draws its own threshold and the
+  40 draws are not those of the schematic. A run of 300 samples of the
+  extraction at tt has not been made.
 
 Feedback network
 ----------------

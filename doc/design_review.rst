@@ -292,7 +292,11 @@ MD5) are not repaired yet.
        makes up the margin that the OTA itself loses toward full scale.
        On the extracted core the loop reads 60.9 to
        70.1 degrees over the five corners, both ranges and zero, half and
-       full scale (``make test``), and the gain margin 21.4 dB or more.
+       full scale (``make test``), and the gain margin 21.4 dB or more. At
+       the eleven crossings (``make crossings``) the least margin at full
+       scale is 57.1 degrees (ss_lowp_hot, 40 kOhm range), with 59.2 at
+       ff_hot_lv and sf_hot, so the 60-degree aim is missed at three
+       crossings while the 55-degree rows hold.
      - phase_margin_range, gain_margin_range, dc_gain_range and
        loop_regulation at zero, half and full scale in both ranges, every
        corner; ``make crossings`` at the three levels.

@@ -410,6 +410,21 @@ proc draw_ota {ox oy} {
         list $p $x0 $yg
     }}
 
+    # Resistor pieces side by side from x0 at height y, joined head to head in m1 into one series string.
+    # heads holds the four head edges, lower pair first; first names the pair the first join uses (0 lower, 2 upper).
+    set pieces {{cell x0 y count heads first} {
+        upvar 1 P P R R
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {$x0 + 1.27 * $i}]
+            lappend P $cell $x $y
+            if {$i < $count - 1} {
+                set k [expr {$i % 2 ? 2 - $first : $first}]
+                lassign [lrange $heads $k [expr {$k + 1}]] h1 h2
+                lappend R m1 [expr {$x - 0.125}] $h1 [expr {$x + 1.395}] $h2
+            }
+        }
+    }}
+
     # half widths of the guarded transistors' boxes
     set halfw {{name} {
         upvar 1 size size kind kind
@@ -691,14 +706,7 @@ proc draw_ota {ox oy} {
     set yrc [expr {9.6 + $lrcp / 2.0 + 2.28}]
     set hq [list [expr {$yrc - $lrcp / 2.0 - 2.05}] [expr {$yrc - $lrcp / 2.0 + 0.055}] \
                  [expr {$yrc + $lrcp / 2.0 - 0.055}] [expr {$yrc + $lrcp / 2.0 + 2.05}]]
-    for {set i 0} {$i < $nrcp} {incr i} {
-        set x [expr {$xr0 + 1.27 * $i}]
-        lappend P $rcell $x $yrc
-        if {$i < $nrcp - 1} {
-            lassign [expr {$i % 2 ? [lrange $hq 2 3] : [lrange $hq 0 1]}] h1 h2
-            lappend R m1 [expr {$x - 0.125}] $h1 [expr {$x + 1.395}] $h2
-        }
-    }
+    apply $pieces $rcell $xr0 $yrc $nrcp $hq 0
     set xr9 [expr {$xr0 + 1.27 * ($nrcp - 1)}]
 
     # M1R and MCR in the CSR well; M1R's gate bar runs on over MCR to the INP riser
@@ -887,14 +895,7 @@ proc draw_ota {ox oy} {
     set yrb [expr {$b + $lrbn / 2.0 + 2.28}]
     set hd [list [expr {$yrb - $lrbn / 2.0 - 2.05}] [expr {$yrb - $lrbn / 2.0 + 0.055}] \
                  [expr {$yrb + $lrbn / 2.0 - 0.055}] [expr {$yrb + $lrbn / 2.0 + 2.05}]]
-    for {set i 0} {$i < $nrbn} {incr i} {
-        set x [expr {$xr0 + 1.27 * $i}]
-        lappend P $rcell $x $yrb
-        if {$i < $nrbn - 1} {
-            lassign [expr {$i % 2 ? [lrange $hd 0 1] : [lrange $hd 2 3]}] y1 y2
-            lappend R m1 [expr {$x - 0.125}] $y1 [expr {$x + 1.395}] $y2
-        }
-    }
+    apply $pieces $rcell $xr0 $yrb $nrbn $hd 2
     lappend R {*}[apply $vw m1 $xr0 [expr {$ybnf - 0.2}] [lindex $hd 1] 0.3] {*}[apply $via via1 $xr0 $ybnf]
     lappend R fillblock [expr {$xr0 - 0.6}] [lindex $hd 0] [expr {$xr0 + 1.27 * ($nrbn - 1) + 0.6}] [lindex $hd 3]
     lappend R {*}[apply $hw m2 [expr {$xbnf - 0.2}] [expr {$xr0 + 0.2}] $ybnf 0.4]
@@ -973,14 +974,7 @@ proc draw_ota {ox oy} {
     lassign $ota_rf nrf lrf
     if {[format %.2f $lrf] ne $lrbn} { error "RF is drawn with RBN's pieces" }
     set xf0 [expr {$xvbn + 3.81}]
-    for {set i 0} {$i < $nrf} {incr i} {
-        set x [expr {$xf0 + 1.27 * $i}]
-        lappend P $rcell $x $yrb
-        if {$i < $nrf - 1} {
-            lassign [expr {$i % 2 ? [lrange $hd 0 1] : [lrange $hd 2 3]}] y1 y2
-            lappend R m1 [expr {$x - 0.125}] $y1 [expr {$x + 1.395}] $y2
-        }
-    }
+    apply $pieces $rcell $xf0 $yrb $nrf $hd 2
     set xfn [expr {$xf0 + 1.27 * ($nrf - 1)}]
     if {$nrf % 2} { error "RF needs an even count, so that NF leaves a lower head" }
     lappend R fillblock [expr {$xf0 - 1.0}] [lindex $hd 0] [expr {$xfn + 1.0}] [lindex $hd 3]

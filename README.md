@@ -135,7 +135,7 @@ figures beside the worst.
 | Output noise from 1 kHz to 1 MHz, 160 kOhm range, estimated from .noise | at most 150 uV | 123 uV | ss_hot | 71.981 to 123 uV | estimate from .noise, extracted core | met |
 | Supply current with no input current | at most 160 uA | 152.4 uA | tt | 151.09 to 152.4 uA | extracted core (C only) | met |
 | Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7 V, at most 0.9 V | 0.8701 V | ss_hot | 0.73376 to 0.8701 V | extracted core (C only) | met |
-| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.00053948 % | tt |  | extracted core (C only) | met |
+| Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.00053949 % | tt |  | extracted core (C only) | met |
 | Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 1 | ss_cold |  | extracted core (C only) | met |
 | Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 6.16 % | ss_cold range_sel=1 | 0.63775 to 6.16 % | model against extracted core (C only) | met |
 | Open-loop DC gain, stretch | at least 110 dB | 122.82 dB | ff_hot range_sel=0 | 122.82 to 141.85 dB | extracted core (C only) | met (stretch) |
