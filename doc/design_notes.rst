@@ -143,8 +143,14 @@ Output stage without class-AB control
   sourcing it, while the OTA's own phase at 3 to 7 MHz lagged 4 to 5
   degrees more than at zero scale, with OUT at 1.2 V in place of 0.4 V. We
   did not trace that lag to one device. Cc1 at 36 um (2.6 pF, 12 % over
-  CL / 2) lowers the crossover and gives 61.2 degrees at ff_hot at full scale and 58.9 degrees at the
-  ss_lowp_hot crossing, for 0.17 us more settling (1.73 us at ss_hot).
+  CL / 2) lowers the crossover and gives 61.2 degrees at ff_hot at full
+  scale and 58.9 degrees at the ss_lowp_hot crossing on the schematic, for
+  0.17 us more settling (1.73 us at ss_hot). On the extracted core with every
+  change drawn, the five corners read 60.9 degrees or more at every level,
+  but ``make crossings`` reads 57.1 degrees at ss_lowp_hot and 59.2 at
+  ff_hot_lv and sf_hot, all at full scale in the 40 kOhm range. That is under
+  the 60 degrees we aimed for at the crossings. A larger Cc1 would buy it back
+  with settling, which reads 1.82 us at the slowest crossing, so we left it.
 
   The boost starts where M8 falls to two VBP units, 0.6 to 0.9 of its idle
   current over the corners. M10 and M12 at ss_cold in the 40 kOhm range,
