@@ -154,7 +154,8 @@ figures beside the worst.
 | OTA phase margin with its design load while OUT sources 80 uA of DC load | at least 60 deg | 69.669 deg | ff_cold iload=8e-05 | 69.669 to 82.035 deg | extracted core (C only) | met |
 
 The last eleven rows are the project's own. The same benches at eleven crossing
-corners outside CI (`make crossings`, extracted core) are in doc/crossings.rst.
+corners outside CI (`make crossings`, extracted core, the loop at zero, half
+and full scale) meet every row; their figures are in doc/crossings.rst.
 
 The plots in doc/ are drawn by doc/plots.py from the runs that `make plots`
 leaves in build/signoff, all with the extracted core (C only) and the bias
