@@ -20,14 +20,14 @@ the plan raised one more case (S1), kept here in the same form.
      - The PMOS input pair leaves its tail under 0.15 V at ss, -40 C and 1.62 V
        when the pair is long (50/0.5 needs 1.07 V of gate drive at 4 uA).
      - blocks rows at ss_cold
-     - Short pair (L = 0.4 um, which leaves the tail 0.17 V at the sf_cold
+     - Short pair (L = 0.45 um, which leaves the tail 0.16 V at the sf_cold
        crossing) in weak inversion, in one n-well tied
        to the common source.
      - the project's row tail_headroom (``tb/headroom.sp``): an operating
        point of the whole circuit at zero and full-scale input prints the
-       tail's Vds, which must be 0.15 V or more at every corner (0.21 V at
+       tail's Vds, which must be 0.15 V or more at every corner (0.20 V at
        ss_cold, 1.62 V, on the extracted core in ``signoff run
-       signoff/bolmon.toml``, and 0.17 V at the sf_cold crossing).
+       signoff/bolmon.toml``, and 0.157 V at the sf_cold crossing).
    * - R2
      - The loop was budgeted with the feed-forward asymptote of the OTA, not
        with gm1/Cc1 below the doublets, so the 160 kOhm loop crossed close to
