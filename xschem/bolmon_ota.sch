@@ -254,8 +254,8 @@ C {devices/lab_pin.sym} 1600 -480 0 0 {name=l74 lab=X}
 C {devices/lab_pin.sym} 1600 -420 0 0 {name=l75 lab=Y}
 T {Cc1 = CL gm1 / (gmf - gm1) for CL = 4.6 pF, inside the
 load range with CLX: gmf = 3 gm1 gives CL / 2, 2.3 pF. We
-take 2.6 pF: the loop keeps 60 deg at full scale, where
-gm3 is highest, for 0.2 us more settling} 1240 -380 0 0 0.2 0.2 {}
+take 2.6 pF: the loop keeps 60 deg at full scale at
+the five corners, for 0.2 us more settling} 1240 -380 0 0 0.2 0.2 {}
 T {Cc2 = 1.35 pF. With gm2 = r gm3 the pole pair has
 Q^2 = CL / (r Cc2 (CL/Cc1 + 1 - 1/r)^2) without the
 parasitics; r is about 1.2 here (130 and 108 uS at tt)} 1540 -340 0 0 0.2 0.2 {}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 5420 -170 0 0 {name=l911 lab=VSS}
 C {devices/lab_pin.sym} 5420 -200 0 0 {name=l912 lab=VSS}
 T {half of M9: copies half of M8's current, so
 the boost starts where M8 falls below two
-VBP units (5 uA at tt, 0.6 to 0.8 of its idle)} 5480 -230 0 0 0.2 0.2 {}
+VBP units (5 uA at tt, 0.6 to 0.9 of its idle)} 5480 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 -200 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5820 -230 0 0 {name=l913 lab=N}
 C {devices/lab_pin.sym} 5780 -200 0 0 {name=l914 lab=N}
