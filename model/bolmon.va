@@ -2,13 +2,19 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// ln(1 + exp(x)) without overflow, and 1 / (1 + exp(x)), the share that a knee at x = 0 lets through
+`define softplus(x) (max((x), 0) + ln(1 + exp(-abs(x))))
+`define fade(x) exp(-`softplus(x))
+
 // OTA as a transadmittance and an output admittance, with its load outside.
 // Gm(s) r0 = a0 / (1 + s/w1) * zero pair / pole pair * (1 - s/wr) / (1 + s/wa)
 // Yo(s) = g0 + g1 (s/wo1) / ((1 + s/wo1) (1 + s/wo2)) + s co
-module bolmon_ota(inp, inn, out);
-    inout inp, inn, out;
-    electrical inp, inn, out;
-    electrical x, q, v, y, u, l, w;
+// Large signal: the pair's tanh, the output's rails and current limits, and a dominant state bounded a little past
+// the rails, so that it winds up no further than the transistors' inner stages do.
+module bolmon_ota(inp, inn, out, vdd, vss);
+    inout inp, inn, out, vdd, vss;
+    electrical inp, inn, out, vdd, vss;
+    electrical x, q, v, y, u, l, w, sh, sl;
 
     parameter real a0 = 1e5 from (1:inf);
     parameter real r0 = 1e5 from (0:inf);
@@ -28,11 +34,25 @@ module bolmon_ota(inp, inn, out);
     parameter real vos = 0;
     parameter real linear_rise = 0.08 from (0:inf);
     parameter real linear_fall = 0.08 from (0:inf);
-    parameter real vout_min = 0.05;
-    parameter real vout_max = 1.7;
+    parameter real headroom_low = 0.05;
+    parameter real headroom_high = 0.05;
+    parameter real isource = 1e-4 from (0:inf);
+    parameter real isink = 1e-4 from (0:inf);
+    parameter real sat_low = 0 from [0:inf);
+    parameter real sat_high = 0 from [0:inf);
     parameter real cin = 0 from [0:inf);
 
-    real w1, wz, wp, wr, wa, wo1, wo2, vid, linear, drive, clamp;
+    // The drive fades in steps of RAIL_WIDTH or LIMIT_WIDTH. It is held where it has fallen by about e^-HOLD,
+    // the hold's share of the largest drive, so the knees sit HOLD steps before the rails and limits.
+    localparam real RAIL_WIDTH = 5e-3;
+    localparam real LIMIT_WIDTH = 1e-2;
+    localparam real HOLD = 11;
+
+    localparam real CLAMP_SLOPE = 0.1;
+    localparam real CLAMP_KNEE = 20e-3;
+    localparam real CLAMP_WIDTH = 2e-3;
+
+    real w1, wz, wp, wr, wa, wo1, wo2, vid, linear, drive, current, high, low, room_up, room_down, pushing, clamp;
 
     analog begin
         w1 = `M_TWO_PI * f1;
@@ -48,8 +68,22 @@ module bolmon_ota(inp, inn, out);
         linear = (vid > 0) ? linear_rise : linear_fall;
         drive = a0 * linear * tanh(vid / linear);
 
-        // output limits as stiff soft clamps at the output
-        clamp = 1e-3 * (ln(1 + exp((V(out) - vout_max) / 0.01)) - ln(1 + exp((vout_min - V(out)) / 0.01)));
+        // anti-windup: the drive that pushes OUT into a rail, or its current past the source or sink limit, fades
+        // there, as the inner stages saturate
+        current = V(u) / r0 - g0 * (V(out) - vout_op) - g1 * V(w);
+        high = V(vdd) - headroom_high;
+        low = V(vss) + headroom_low;
+        room_up = `fade((V(out) - high) / RAIL_WIDTH + HOLD) * `fade((current / isource - 1) / LIMIT_WIDTH + HOLD);
+        room_down = `fade((low - V(out)) / RAIL_WIDTH + HOLD) * `fade((-current / isink - 1) / LIMIT_WIDTH + HOLD);
+
+        // saturation: while the drive holds OUT on a rail the inner stages saturate, and once it turns they take
+        // sat_high or sat_low to come back, with the drive held off meanwhile
+        pushing = 0.5 * (1 + tanh(10 * vid / linear));
+        I(sh) <+ V(sh) + ddt(V(sh)) * sat_high / `M_LN2 - pushing * `fade((high - 3 * RAIL_WIDTH - V(out)) / RAIL_WIDTH);
+        I(sl) <+ V(sl) + ddt(V(sl)) * sat_low / `M_LN2 - (1 - pushing) * `fade((V(out) - low - 3 * RAIL_WIDTH) / RAIL_WIDTH);
+        room_up = room_up * `fade((V(sl) - 0.5) / 0.02);
+        room_down = room_down * `fade((V(sh) - 0.5) / 0.02);
+        drive = drive * ((drive > 0) ? room_up : room_down);
 
         // dominant pole
         I(x) <+ V(x) + ddt(V(x)) / w1 - drive;
@@ -68,7 +102,9 @@ module bolmon_ota(inp, inn, out);
         I(l) <+ V(l) + ddt(V(l)) / wo1 - V(out);
         I(w) <+ V(w) + ddt(V(w)) / wo2 - (V(out) - V(l));
 
-        I(out) <+ -V(u) / r0 + g0 * (V(out) - vout_op) + g1 * V(w) + clamp;
+        // a stiff clamp just past each rail keeps the operating point's search from running far beyond them
+        clamp = `softplus((V(out) - high - CLAMP_KNEE) / CLAMP_WIDTH) - `softplus((low - CLAMP_KNEE - V(out)) / CLAMP_WIDTH);
+        I(out) <+ -V(u) / r0 + g0 * (V(out) - vout_op) + g1 * V(w) + CLAMP_SLOPE * CLAMP_WIDTH * clamp;
 
         // OpenVAF drops this charge when it shares a contribution with the terms above, so it stands alone
         I(out) <+ ddt(co * V(out));
@@ -77,7 +113,8 @@ module bolmon_ota(inp, inn, out);
 endmodule
 
 // selected string: Rf in four sections with the string's own capacitance spread over the three inner nodes,
-// Cf across the whole, the sense node's capacitance, and the force gate from the sense node to IN
+// Cf across the whole, the sense node's capacitance, the force gate from the sense node to IN, and the force
+// gate's n+ junction that catches IN below ground when OUT can't carry the photocurrent
 module bolmon_string(out, sense, in);
     inout out, sense, in;
     electrical out, sense, in;
@@ -89,6 +126,11 @@ module bolmon_string(out, sense, in);
     parameter real cb = 0 from [0:inf);
     parameter real rsw = 1e3 from (0:inf);
     parameter real cspread = 0 from [0:inf);
+    parameter real vin_min = -0.55 from (-inf:0);
+
+    // the junction as a steep knee, 10 mS past it
+    localparam real KNEE_WIDTH = 5e-3;
+    localparam real KNEE_SLOPE = 1e-2;
 
     real section;
 
@@ -105,5 +147,6 @@ module bolmon_string(out, sense, in);
         I(out, sense) <+ ddt(cf * V(out, sense));
         I(sense) <+ ddt(cb * V(sense));
         I(sense, in) <+ V(sense, in) / rsw;
+        I(in) <+ -KNEE_SLOPE * KNEE_WIDTH * `softplus((vin_min - V(in)) / KNEE_WIDTH);
     end
 endmodule

@@ -6,11 +6,12 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import eig
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).parent))
 from margin import margins  # noqa: E402
-from settle import settle_times  # noqa: E402
+from settle import edges, settle_times, settling  # noqa: E402
 from wrdata import MeasureError, read  # noqa: E402
 
 BENCHES = Path(__file__).parent
@@ -32,6 +33,9 @@ STRING_NAMES = ["cf", "cb", "rsw", "cspread"]
 
 # the string's own capacitance is spread over this many sections
 STRING_SECTIONS = 4
+
+# OUT after the inner nodes, the sense node and IN in the load's nodal matrices
+OUT_NODE = STRING_SECTIONS + 1
 OUTPUT_NAMES = ["g0", "g1", "fo1", "fo2", "co"]
 
 
@@ -53,43 +57,60 @@ def output_admittance(params, frequency):
     return params["g0"] + params["g1"] * (s / wo1) / ((1 + s / wo1) * (1 + s / wo2)) + s * params["co"]
 
 
+def load_network(string, load=0.0, gate=0.0, output=None):
+    """Nodal conductance and capacitance matrices (G, C) of the string with its force gate, the photodiode and a
+    capacitance load at OUT, with OUT after the string's nodes; with output, the OTA's output admittance too, its
+    two states after OUT. The string is STRING_SECTIONS equal sections of rf / STRING_SECTIONS with cspread /
+    STRING_SECTIONS at each inner node, and cf across the whole, as in model/bolmon.va."""
+    inner = STRING_SECTIONS - 1
+    sense, node_in, out = inner, inner + 1, OUT_NODE
+    size = out + 1 + (2 if output else 0)
+    conductance = np.zeros((size, size))
+    capacitance = np.zeros((size, size))
+
+    def branch(matrix, first, second, value):
+        matrix[first, first] += value
+        if second is not None:
+            matrix[second, second] += value
+            matrix[first, second] -= value
+            matrix[second, first] -= value
+
+    section = STRING_SECTIONS / string["rf"]
+    chain = [out, *range(inner), sense]
+    for first, second in zip(chain[:-1], chain[1:]):
+        branch(conductance, first, second, section)
+    for node in range(inner):
+        branch(capacitance, node, None, string["cspread"] / STRING_SECTIONS)
+    branch(capacitance, out, sense, string["cf"])
+    branch(capacitance, sense, None, string["cb"] + gate)
+    branch(conductance, sense, node_in, 1 / string["rsw"])
+    branch(conductance, node_in, None, 1 / PHOTODIODE_R)
+    branch(capacitance, node_in, None, PHOTODIODE_C)
+    branch(capacitance, out, None, load)
+
+    # Yo as in model/bolmon.va: l is OUT's low-pass at wo1, w the band-pass of OUT - l at wo2
+    if output:
+        low, band = out + 1, out + 2
+        conductance[out, out] += output["g0"]
+        conductance[out, band] += output["g1"]
+        capacitance[out, out] += output["co"]
+        conductance[low, low], conductance[low, out] = 1, -1
+        capacitance[low, low] = 1 / (TWO_PI * output["fo1"])
+        conductance[band, band], conductance[band, out], conductance[band, low] = 1, -1, 1
+        capacitance[band, band] = 1 / (TWO_PI * output["fo2"])
+    return conductance, capacitance
+
+
 def string_network(string, frequency, gate=0.0):
     """V(sense) / V(out) with the sense node carrying only its capacitance and the gate, and the admittance that
-    the string, its force gate and the photodiode present at OUT. The string is STRING_SECTIONS equal sections of
-    rf / STRING_SECTIONS with cspread / STRING_SECTIONS at each inner node, and cf across the whole, as in
-    model/bolmon.va."""
-    s = 1j * TWO_PI * np.asarray(frequency, dtype=float)
-    count = len(s)
-    # unknowns: the inner nodes, then sense, then IN; OUT is driven at 1 V
-    size = STRING_SECTIONS + 1
-    sense, node_in = STRING_SECTIONS - 1, STRING_SECTIONS
-    matrix = np.zeros((count, size, size), dtype=complex)
-    source = np.zeros((count, size), dtype=complex)
-
-    def branch(first, second, admittance):
-        for one, other in ((first, second), (second, first)):
-            if one is None or one == "out":
-                continue
-            matrix[:, one, one] += admittance
-            if other == "out":
-                source[:, one] += admittance
-            elif other is not None:
-                matrix[:, one, other] -= admittance
-
-    section = STRING_SECTIONS / string["rf"] * np.ones(count)
-    previous = "out"
-    for index in range(STRING_SECTIONS):
-        branch(previous, index, section)
-        if index < STRING_SECTIONS - 1:
-            branch(index, None, s * string["cspread"] / STRING_SECTIONS)
-        previous = index
-    branch("out", sense, s * string["cf"])
-    branch(sense, None, s * (string["cb"] + gate))
-    branch(sense, node_in, np.full(count, 1 / string["rsw"]))
-    branch(node_in, None, 1 / PHOTODIODE_R + s * PHOTODIODE_C)
-    voltage = np.linalg.solve(matrix, source[..., None])[..., 0]
-    into = section * (1 - voltage[:, 0]) + s * string["cf"] * (1 - voltage[:, sense])
-    return voltage[:, sense], into
+    the string, its force gate and the photodiode present at OUT, with OUT driven at 1 V."""
+    s = 1j * TWO_PI * np.asarray(frequency, dtype=float)[:, None, None]
+    conductance, capacitance = load_network(string, gate=gate)
+    matrix = conductance + s * capacitance
+    rest, out = slice(0, -1), -1
+    voltage = np.linalg.solve(matrix[:, rest, rest], -matrix[:, rest, out][..., None])[..., 0]
+    into = matrix[:, out, out] + np.einsum("fi,fi->f", matrix[:, out, rest], voltage)
+    return voltage[:, STRING_SECTIONS - 1], into
 
 
 def load_admittance(string, sampling, frequency):
@@ -109,18 +130,51 @@ def string_beta(string, frequency, gate=0.0):
 
 
 def pair_roots(frequency, quality):
-    """Magnitudes in Hz of the two roots of 1 + s / (Q w) + (s / w)^2, equal for a complex pair, low one first."""
-    roots = np.roots([1 / (TWO_PI * frequency) ** 2, 1 / (quality * TWO_PI * frequency), 1])
-    return sorted(float(abs(root)) / TWO_PI for root in roots)
+    """The two roots in rad/s of 1 + s / (Q w) + (s / w)^2, w = 2 pi frequency."""
+    return np.roots([1 / (TWO_PI * frequency) ** 2, 1 / (quality * TWO_PI * frequency), 1])
 
 
-def doublets(params):
-    """The two pole-zero doublets of the OTA on its load, lower first: the transadmittance's lowest non-dominant
-    pole and the output node's pole (fo2, where the inner Miller loops stop holding the output), each against one
-    root of the zero pair. A complex zero pair gives both doublets the same zero frequency."""
-    low = min(pair_roots(params["fp"], params["qp"]) + [params["fa"]])
-    poles = sorted([low, params["fo2"]])
-    return list(zip(poles, pair_roots(params["fz"], params["qz"])))
+def natural_frequencies(conductance, capacitance):
+    """The finite roots in rad/s of det(G + s C) = 0."""
+    scale = 1 / np.max(np.abs(np.hstack([conductance, capacitance])), axis=1)
+    roots = eig(scale[:, None] * conductance, -scale[:, None] * capacitance, right=False)
+    return roots[np.isfinite(roots)]
+
+
+def poles_and_zeros(ota, string, sampling):
+    """Poles and zeros in rad/s of the loaded gain Gm / (Yo + Yload): those of Gm, then the natural frequencies of
+    OUT's node left open (poles of its impedance) and grounded (its zeros)."""
+    conductance, capacitance = load_network(string, sampling + WIRE_C, output=ota)
+    kept = [index for index in range(len(conductance)) if index != OUT_NODE]
+    poles = [-TWO_PI * ota["f1"], *pair_roots(ota["fp"], ota["qp"]), -TWO_PI * ota["fa"],
+             *natural_frequencies(conductance, capacitance)]
+    zeros = [*pair_roots(ota["fz"], ota["qz"]), TWO_PI * ota["fr"],
+             *natural_frequencies(conductance[np.ix_(kept, kept)], capacitance[np.ix_(kept, kept)])]
+    return cancel(np.array(poles), np.array(zeros))
+
+
+def cancel(poles, zeros, tolerance=1e-9):
+    """Poles and zeros less the pairs that cancel exactly, such as the states of a branch that OUT does not reach."""
+    poles, zeros = list(poles), list(zeros)
+    for pole in list(poles):
+        match = [zero for zero in zeros if abs(zero - pole) <= tolerance * abs(pole)]
+        if match:
+            poles.remove(pole)
+            zeros.remove(match[0])
+    return np.array(poles), np.array(zeros)
+
+
+def doublets(ota, string, sampling):
+    """The two poles of the loaded gain nearest the zero pair, lower first, each as (pole Hz, pole Q, nearest zero
+    Hz). The zero pair is the one that the double pole-zero cancellation sets against them."""
+    poles, zeros = poles_and_zeros(ota, string, sampling)
+    centre = np.log(TWO_PI * ota["fz"])
+    nearest = sorted(poles, key=lambda pole: abs(np.log(abs(pole)) - centre))[:2]
+    found = []
+    for pole in sorted(nearest, key=abs):
+        zero = min(zeros, key=lambda zero: abs(np.log(abs(zero) / abs(pole))))
+        found.append((abs(pole) / TWO_PI, abs(pole) / (2 * abs(pole.real)), abs(zero) / TWO_PI))
+    return found
 
 
 # ---------------------------------------------------------------- fits
@@ -231,7 +285,15 @@ def fit_string(frequency, beta, rf):
 PULSE_WIDTH = 80e-9
 PULSES = [(0.3e-6 + 0.5e-6 * index, amplitude) for index, amplitude in enumerate([0.01, -0.01, 0.04, -0.04, 0.12, -0.12])]
 PULSE_SETTLE = 0.35e-6
-RAIL_STEPS = (3.3e-6, 4.8e-6, 6.3e-6)
+RAIL_STEPS = (3.3e-6, 4.8e-6, 6.3e-6, 7.8e-6)
+
+# 900 mV at INN for 20 us saturates the inner stages at the high rail, then at the low one; each ends with a step
+# that drives OUT off its rail
+DEEP_RELEASES = (28e-6, 49.5e-6)
+DEEP_WINDOW = 1.5e-6
+
+# OUT has left a rail once it is this far from it
+RAIL_LEFT = 0.05
 
 
 def compression(amplitude, linear):
@@ -275,6 +337,54 @@ def rails(time, out):
     return low, high
 
 
+def current_limits(time, held, out, node_in, resistance):
+    """The OTA's source and sink limits with OUT held at mid-scale, from the current into the holding source at the
+    end of the steps that drive OUT low and then high. The string's current, OUT - IN over its resistance, is
+    added back, since the OTA carries it besides the holding source's."""
+    total = held + (out - node_in) / resistance
+    sink = -np.interp(RAIL_STEPS[1] - 10e-9, time, total)
+    source = np.interp(RAIL_STEPS[2] - 10e-9, time, total)
+    if sink <= 0 or source <= 0:
+        raise MeasureError(f"the held output reads {source:.3g} A of source and {sink:.3g} A of sink limit")
+    return source, sink
+
+
+def rail_delays(time, out, low, high):
+    """Time from each step that drives OUT off a rail until it is RAIL_LEFT away: the low and high rails after
+    1.5 us there, then the high and low rails after 20 us of overload."""
+    found = []
+    for start, stop, away in ((RAIL_STEPS[1], RAIL_STEPS[2], out - low), (RAIL_STEPS[2], RAIL_STEPS[3], high - out),
+                              (DEEP_RELEASES[0], DEEP_RELEASES[0] + DEEP_WINDOW, high - out),
+                              (DEEP_RELEASES[1], DEEP_RELEASES[1] + DEEP_WINDOW, out - low)):
+        window = (time > start) & (time < stop) & (away > RAIL_LEFT)
+        if not window.any():
+            raise MeasureError(f"OUT does not leave its rail within {1e6 * (stop - start):.2g} us of the step at {1e6 * start:.3g} us")
+        found.append(time[window][0] - start)
+    return found
+
+
+def recovery_us(path):
+    """Settling after the overload's release, from its 50 % point until OUT stays within the band."""
+    time, columns = read(path, ["stim", "out", "in"])
+    found = edges(time, columns["stim"])
+    if [direction for _, direction, _ in found] != [1, -1]:
+        raise MeasureError(f"{path.name}: expected one rise into the overload and one release")
+    return 1e6 * settling(time, columns["out"], found[1][0], time[-1])
+
+
+def clamp_levels(path):
+    """OUT and IN just before the overload's release."""
+    time, columns = read(path, ["stim", "out", "in"])
+    release = edges(time, columns["stim"])[-1][2]
+    return float(np.interp(release - 0.1e-6, time, columns["out"])), float(np.interp(release - 0.1e-6, time, columns["in"]))
+
+
+def loop_margin(path):
+    """Worst phase margin and its crossover of a loop gain written as real and imaginary parts."""
+    frequency, columns = read(path, ["re", "im"])
+    return min(margins(frequency, columns["re"] + 1j * columns["im"]))
+
+
 # ---------------------------------------------------------------- runs
 
 def deck(source, header, netlist):
@@ -303,9 +413,10 @@ def simulate(folder, name, text):
 
 
 def model_card(ota, string):
-    names = OTA_NAMES + ["r0"] + OUTPUT_NAMES + ["vout_op", "vos", "linear_rise", "linear_fall", "vout_min", "vout_max", "cin"]
+    names = OTA_NAMES + ["r0"] + OUTPUT_NAMES + ["vout_op", "vos", "linear_rise", "linear_fall", "headroom_low",
+                                                "headroom_high", "isource", "isink", "sat_low", "sat_high", "cin"]
     ota_line = " ".join(f"{name}={ota[name]:.6g}" for name in names)
-    string_line = " ".join(f"{name}={string[name]:.6g}" for name in ["rf", "rf_vc"] + STRING_NAMES)
+    string_line = " ".join(f"{name}={string[name]:.6g}" for name in ["rf", "rf_vc", "vin_min"] + STRING_NAMES)
     return f".model ota bolmon_ota {ota_line}\n.model string bolmon_string {string_line}\n"
 
 
@@ -362,8 +473,9 @@ def small_signal(folder):
         "model_fp_mhz": ota["fp"] / 1e6, "model_qp": ota["qp"], "model_fr_mhz": ota["fr"] / 1e6,
         "model_fa_mhz": ota["fa"] / 1e6,
     }
-    for number, (pole, zero) in enumerate(doublets(ota), 1):
+    for number, (pole, quality, zero) in enumerate(doublets(ota, string, sampling), 1):
         figures[f"model_doublet{number}_pole_mhz"] = pole / 1e6
+        figures[f"model_doublet{number}_pole_q"] = quality
         figures[f"model_doublet{number}_zero_mhz"] = zero / 1e6
     figures.update({
         "model_fit_db": ota["fit_db"], "model_fit_deg": ota["fit_deg"], "model_r0_kohm": ota["r0"] / 1e3,
@@ -374,56 +486,82 @@ def small_signal(folder):
         "model_string_fit_db": string["string_fit_db"], "model_string_fit_deg": string["string_fit_deg"],
         "model_ota_crossover_mhz": ota_crossing / 1e6, "model_ota_pm_deg": ota_margin,
     })
-    loop = loaded * string_beta(string, frequency, ota["cin"])
-    return ota, string, figures, frequency, loop
+    return ota, string, figures
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"Error: {missing} is not set; the model bench runs under signoff")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        print(f"Error: {missing} is not set or not a number; the model bench runs under signoff")
         return 1
 
-    # OTA on its load, the string, the transistors' step, then the small-signal fits; a failure here voids the run
+    # the transistors: OTA on its load, the string, then the step, overload and loop benches
+    # A failure here voids the run.
     try:
         simulate(folder, "ota", deck(BENCHES / "model/ota.sp", header, netlist))
         simulate(folder, "string", deck(BENCHES / "model/string.sp", header, netlist))
-        simulate(folder, "transistors", deck(BENCHES / "step.sp", header, netlist))
-        (folder / "step.txt").rename(folder / "step_transistor.txt")
-        ota, string, figures, frequency, loop = small_signal(folder)
+        for bench, written in (("step", "step.txt"), ("overload", "overload.txt"), ("loop", "loop_gain.txt")):
+            simulate(folder, f"{bench}_transistor", deck(BENCHES / f"{bench}.sp", header, netlist))
+            (folder / written).rename(folder / written.replace(".txt", "_transistor.txt"))
+        ota, string, figures = small_signal(folder)
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"Error: {error}")
         return 1
     show(figures)
 
-    # A loop, step or pulse that cannot be read leaves its figures out, so their rows are not measured,
-    # while the OTA's own figures above still stand.
-    try:
-        loop_margin, loop_crossing = min(margins(frequency, loop))
-        show({"model_loop_crossover_mhz": loop_crossing / 1e6, "model_loop_pm_deg": loop_margin})
-    except MeasureError as error:
-        print(f"note: the model's loop gain cannot be read: {error}")
+    # large signal: the pair's linear range, the rails, the current limits and IN's clamp
     try:
         time, tran = read(folder / "ota_tran.txt", ["drive", "out"])
         ota["linear_rise"], ota["linear_fall"] = linear_range(time, tran["out"])
-        ota["vout_min"], ota["vout_max"] = rails(time, tran["out"])
+        low, high = rails(time, tran["out"])
+        ota["headroom_low"], ota["headroom_high"] = low, vdd - high
         ota["vout_op"] = float(tran["out"][0])
-        show({"model_linear_rise_mv": ota["linear_rise"] * 1e3, "model_linear_fall_mv": ota["linear_fall"] * 1e3,
-              "model_vout_min_v": ota["vout_min"], "model_vout_max_v": ota["vout_max"]})
 
-        # the model on the same step
-        (folder / "params.spice").write_text(model_card(ota, string))
-        simulate(folder, "model", deck(BENCHES / "model/step.sp", header, netlist))
-        transistors = max(settle_us(folder / "step_transistor.txt"))
-        behaviour = max(settle_us(folder / "step_model.txt"))
+        # the inner stages' saturation: the delay after 20 us on a rail beyond the delay after 1.5 us
+        low_short, high_short, high_long, low_long = rail_delays(time, tran["out"], low, high)
+        ota["sat_low"], ota["sat_high"] = max(low_long - low_short, 0.0), max(high_long - high_short, 0.0)
+        time, hold = read(folder / "ota_hold.txt", ["held", "out", "in"])
+        ota["isource"], ota["isink"] = current_limits(time, hold["held"], hold["out"], hold["in"], string["rf"] + string["rsw"])
+        out_clamp, string["vin_min"] = clamp_levels(folder / "overload_transistor.txt")
     except MeasureError as error:
-        print(f"note: the model's step is not compared: {error}")
-        return 0
-    show({"settle_transistor_us": transistors, "settle_model_us": behaviour,
-          "settle_error_pct": error_pct(behaviour, transistors)})
-    return 0
+        print(f"Error: {error}")
+        return 1
+    show({"model_linear_rise_mv": ota["linear_rise"] * 1e3, "model_linear_fall_mv": ota["linear_fall"] * 1e3,
+          "model_headroom_low_v": ota["headroom_low"], "model_headroom_high_v": ota["headroom_high"],
+          "model_isource_ua": ota["isource"] * 1e6, "model_isink_ua": ota["isink"] * 1e6,
+          "model_sat_low_ns": ota["sat_low"] * 1e9, "model_sat_high_ns": ota["sat_high"] * 1e9,
+          "overload_out_v": out_clamp, "overload_in_v": string["vin_min"]})
+
+    # the model on the same three benches
+    # A model run that fails, or a figure that can't be read, leaves its rows not measured.
+    (folder / "params.spice").write_text(model_card(ota, string))
+    comparisons = [
+        ("step", lambda: [max(settle_us(folder / f"step_{side}.txt")) for side in ("transistor", "model")],
+         lambda transistors, behaviour: {"settle_transistor_us": transistors, "settle_model_us": behaviour,
+                                         "settle_error_pct": error_pct(behaviour, transistors)}),
+        ("overload", lambda: [recovery_us(folder / f"overload_{side}.txt") for side in ("transistor", "model")],
+         lambda transistors, behaviour: {"recovery_transistor_us": transistors, "recovery_model_us": behaviour,
+                                         "recovery_error_pct": error_pct(behaviour, transistors),
+                                         "overload_out_model_v": clamp_levels(folder / "overload_model.txt")[0]}),
+        ("loop", lambda: [loop_margin(folder / f"loop_gain_{side}.txt") for side in ("transistor", "model")],
+         lambda transistors, behaviour: {
+             "loop_pm_transistor_deg": transistors[0], "loop_pm_model_deg": behaviour[0],
+             "loop_pm_error_deg": behaviour[0] - transistors[0],
+             "loop_crossover_transistor_mhz": transistors[1] / 1e6, "loop_crossover_model_mhz": behaviour[1] / 1e6,
+             "loop_crossover_error_pct": error_pct(behaviour[1], transistors[1])}),
+    ]
+    status = 0
+    for bench, measure, figures in comparisons:
+        try:
+            simulate(folder, f"{bench}_model", deck(BENCHES / f"model/{bench}.sp", header, netlist))
+            show(figures(*measure()))
+        except MeasureError as error:
+            print(f"Error: the model's {bench} is not compared: {error}")
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -29,8 +29,9 @@ DECK = """* {title}
 .include header.spice
 .include {params}
 .param ifs={full_scale}
-nota ref sense out ota
+nota ref sense out vdd 0 ota
 nstring out sense in string
+vsup vdd 0 {{vdd}}
 vref refsrc 0 0.4
 rref refsrc ref 1k
 cpd in 0 5p

@@ -25,6 +25,10 @@ rpd in 0 50meg
 xcs out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cwire out 0 50f
 
+* holding source for the output's current limits, off until the last run
+vhold held 0 0.8
+rhold out held 1e15
+
 * output impedance probe, and a copy of the sampling capacitor to read its value at the corner
 iout 0 out dc 0 ac 0
 vprobe probe 0 dc 0 ac 1
@@ -35,7 +39,7 @@ eshift shifted 0 out 0 1
 vshift shifted lowered 0.4
 lfb lowered inn 1g
 cfb inn drive 1k
-vdrive drive 0 dc 0.4 ac 1 pwl(0u 0.4 0.3u 0.4 0.302u 0.41 0.382u 0.41 0.384u 0.4 0.8u 0.4 0.802u 0.39 0.882u 0.39 0.884u 0.4 1.3u 0.4 1.302u 0.44 1.382u 0.44 1.384u 0.4 1.8u 0.4 1.802u 0.36 1.882u 0.36 1.884u 0.4 2.3u 0.4 2.302u 0.52 2.382u 0.52 2.384u 0.4 2.8u 0.4 2.802u 0.28 2.882u 0.28 2.884u 0.4 3.3u 0.4 3.31u 0.7 4.8u 0.7 4.81u 0.1 6.3u 0.1)
+vdrive drive 0 dc 0.4 ac 1 pwl(0u 0.4 0.3u 0.4 0.302u 0.41 0.382u 0.41 0.384u 0.4 0.8u 0.4 0.802u 0.39 0.882u 0.39 0.884u 0.4 1.3u 0.4 1.302u 0.44 1.382u 0.44 1.384u 0.4 1.8u 0.4 1.802u 0.36 1.882u 0.36 1.884u 0.4 2.3u 0.4 2.302u 0.52 2.382u 0.52 2.384u 0.4 2.8u 0.4 2.802u 0.28 2.882u 0.28 2.884u 0.4 3.3u 0.4 3.31u 0.7 4.8u 0.7 4.81u 0.1 6.3u 0.1 6.31u 0.7 7.8u 0.7 8u 0.7 8.01u -0.5 28u -0.5 28.01u 0.7 29.5u 0.7 29.51u 1.3 49.5u 1.3 49.51u 0.1 51u 0.1)
 
 .option klu
 
@@ -60,9 +64,14 @@ alter iout acmag=1
 ac dec 50 0.01 300meg
 wrdata ota_zout.txt real(v(out)) imag(v(out)) real(i(vprobe)) imag(i(vprobe))
 
-* 80 ns pulses of 10, 40 and 120 mV at INN show the input pair's compression, then 300 mV steps drive OUT
-* to each rail
-tran 1n 6.3u 0 1n
+* 80 ns pulses of 10, 40 and 120 mV at INN show the input pair's compression, 300 mV steps drive OUT to each
+* rail and back, then 900 mV for 20 us saturate it there as an overload does
+tran 1n 51u 0 2n
 wrdata ota_tran.txt v(drive) v(out)
+
+* the same steps with OUT held at mid-scale give the source and sink limits
+alter rhold 1m
+tran 1n 6.3u 0 1n
+wrdata ota_hold.txt i(vhold) v(out) v(in)
 .endc
 .end

@@ -6,8 +6,9 @@
 .param sampling=1
 .param ifs={5u + 15u*range_sel}
 
-nota ref sense out ota
+nota ref sense out vdd 0 ota
 nstring out sense in string
+vsup vdd 0 {vdd}
 vref refsrc 0 0.4
 rref refsrc ref 1k
 
