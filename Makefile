@@ -73,14 +73,29 @@ benches: netlists layout model
 	@status=0; signoff sim signoff/bolmon.toml $(BENCHES) --corner tt || status=$$?; \
 	cat build/signoff/bolmon.sim.$(subst $(space),+,$(BENCHES))/spec/table.md; exit $$status
 
-# the benches at the crossing corners of tb/crossings.toml, three calls at a time, then their table
-# A missed or void row fails the target once the table is written.
+# the benches at the eleven crossing corners of tb/crossings.toml, outside CI, then their table
+# --at reaches every bench of a call, so the loop, whose own rows never take the sampling capacitor off at zero and
+# full scale, gets a call of its own. Exit 1 of signoff sim is left to the table: --corner takes the place of every
+# row's corners, so supply_current and function_typ, rows of tt alone, always miss here. A missed or void row fails
+# the target once the table is written.
+CROSSINGS := build/signoff/crossings
+CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("tb/crossings.toml", "rb"))["corner"]))')
+CROSSING_BENCHES := ota step transfer startup headroom --samples 0
+CROSSING_LOOP := loop --at range_sel=0,1 --at sampling=0,1 --at frac=0,0.5,1
+
+# one signoff sim call into $(CROSSINGS)/NAME, its command atop its log
+define crossing_call
+command="signoff sim tb/crossings.toml $(2) --corner $(CROSSING_CORNERS) -j 3 --out $(CROSSINGS)/$(1)"; \
+echo "$$command"; echo "$$command" > $(CROSSINGS)/$(1).log; \
+$$command >> $(CROSSINGS)/$(1).log 2>&1; status=$$?; \
+if [ $$status -gt 1 ]; then tail -n 5 $(CROSSINGS)/$(1).log; exit $$status; fi
+endef
+
 crossings: netlists layout model
-	@rm -rf build/signoff/crossings && mkdir -p build/signoff/crossings
-	@date '+%Y-%m-%d' > build/signoff/crossings/date
-	python3 tb/crossings.py jobs tb/crossings.toml build/signoff/crossings | \
-	  xargs -P 3 -L 1 sh -c 'mkdir -p $$0 && signoff sim "$$@" > $$0/sim.log 2>&1; echo $$? > $$0/status'
-	python3 tb/crossings.py table tb/crossings.toml build/signoff/crossings doc/crossings.rst
+	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+	@$(call crossing_call,benches,$(CROSSING_BENCHES))
+	@$(call crossing_call,loop,$(CROSSING_LOOP))
+	python3 tb/crossings.py tb/crossings.toml doc/crossings.rst $(CROSSINGS)/benches $(CROSSINGS)/loop
 
 # the datasheet's curves: the step at every corner, the other benches at tt, the model at the slowest step's corner
 # The mismatch samples are left out, since no curve shows them.

@@ -590,3 +590,16 @@ AC sweep noise in the ota bench
   now use KLU, sweep from 10 mHz and couple the drive through 1 kF, which
   keeps the DC-only feedback's loop gain under 1e-2 at 10 mHz. The loop bench
   sweeps from 1 mHz and reads its DC gain there.
+
+One sign-off call for every crossing bench
+  A single ``signoff sim`` call of all the crossing benches with the loop's
+  sweep stopped at once, since ``--at sampling=0,1`` reaches every bench of a
+  call and signoff sim refuses the headroom deck, which never uses
+  ``{sampling}``. The loop's own rows never take the sampling capacitor off at
+  zero and full scale, so the loop now has a call of its own with ``--at``,
+  and the other benches run at their rows' own points. The call of the other
+  benches always exits with 1, because ``--corner`` takes the place of each
+  row's corners and so judges supply_current and function_typ, rows of tt
+  alone, at every crossing (up to 196 uA and 18 %). ``make crossings`` leaves
+  exit 1 to the table, which does not judge those rows, and stops on any other
+  exit.

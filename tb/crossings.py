@@ -1,226 +1,124 @@
-"""Crossing corners: the signoff sim calls of make crossings, and the table of what they left."""
+"""Table of the crossing corners, from the signoff sim calls of make crossings."""
 
 import argparse
-import hashlib
+import csv
 import itertools
 import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from datetime import datetime, timezone
 from pathlib import Path
 
-# signoff sim arguments of each bench, one call per bench and corner
-BENCHES = {
-    "ota": [],
-    "loop": ["--at", "range_sel=0,1", "--at", "sampling=0,1", "--at", "frac=0,0.5,1"],
-    "step": ["--at", "range_sel=0,1", "--at", "sampling=0,1"],
-    "transfer": ["--samples", "0"],
-    "startup": [],
-    "headroom": [],
-}
-
-COMMAND = "make crossings"
-
-# a judged figure of a call that sweeps this parameter is shown at each of its values
+# the loop's rows are shown at each level of the photocurrent
 LEVEL = "frac"
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-ERROR = re.compile(r"\s*(error|fatal)\b", re.IGNORECASE)
-FIGURE_LIST = re.compile(r"\w+=\S+(, \w+=\S+)*")
+
+RUN_LINE = re.compile(r"(\S+) (\S+)((?: \S+=\S+)*): (.*)")
+FIGURE_LIST = re.compile(r"\w+=\S+(?:, \w+=\S+)*")
+VERDICT = re.compile(r"row (\w+), (.*)")
+SCHEMATIC = re.compile(r"Not a sign-off\. Schematic of ([^;]+);")
 
 
 class CrossingsError(Exception):
     pass
 
 
-@dataclass
-class Run:
-    point: dict
-    label: str
-    figures: list = field(default_factory=list)
-    void: str | None = None
-
-
-@dataclass
-class Row:
-    corner: str
-    bench: str
-    figures: str
-    limits: str
-    status: str
-
-    @property
-    def met(self):
-        return self.status == "met"
-
-
-@dataclass
-class Job:
-    place: Path
-    corner: str
-    bench: str
-    extra: list
-
-    @property
-    def arguments(self):
-        return [self.bench, "--corner", self.corner, "-j", "1", "--out", str(self.place / "sim"), *self.extra]
-
-
-# configuration
-
-def load(path, root):
-    """The configuration first, then every file that it includes, each as a table."""
+def load(path):
+    """The configuration, then every file that it includes, each as a table."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CrossingsError(f"{path}: {error}") from None
-    tables = [table]
     included = table.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        tables += load(Path(root) / name, root)
-    return tables
+    return [table] + [more for name in ([included] if isinstance(included, str) else included) for more in load(name)]
 
 
-def corners(tables):
-    """The corners that the crossings configuration itself adds, not the included ones."""
-    found = tables[0].get("corner", [])
-    if not found:
-        raise CrossingsError("the configuration adds no [[corner]]")
+def judged(row, corner):
+    return not row.get("stretch") and not row.get("samples") and corner in row.get("corners", [corner])
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+# one signoff sim call
+
+def read_values(path):
+    """{row: [(corner, point, value)]} from a call's values.csv, the point being its 'where' past the corner."""
+    try:
+        with open(path, newline="") as file:
+            reader = csv.DictReader(file)
+            lines = list(reader)
+    except OSError as error:
+        raise CrossingsError(f"{path}: {error.strerror}") from None
+    missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+    if missing:
+        raise CrossingsError(f"{path} has no column {', '.join(sorted(missing))}")
+
+    found = {}
+    for number, line in enumerate(lines, 2):
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value):
+            raise CrossingsError(f"{path}, line {number}: the value {line['value']!r} is not a number")
+        corner, _, point = (line["where"] or "").partition(" ")
+        if not line["row"] or not corner:
+            raise CrossingsError(f"{path}, line {number}: no row or no corner")
+        found.setdefault(line["row"], []).append((corner, point, value))
     return found
 
 
-def limits(tables, corner):
-    """{figure: [row]} of the rows that judge one run at this corner.
+class Call:
+    """A call's values, and from its log (its command on the first line, as make writes it) the void runs,
+    the verdicts and the cells simulated from their schematics."""
 
-    Stretch rows gate nothing, mismatch rows need samples, and a row with its own corner list
-    holds only there, so none of them is judged here."""
+    def __init__(self, folder):
+        folder = Path(folder)
+        values = folder / "spec" / "values.csv"
+        self.values = read_values(values)
+        self.date = datetime.fromtimestamp(values.stat().st_mtime, timezone.utc).date().isoformat()
+
+        log = folder.parent / f"{folder.name}.log"
+        try:
+            lines = log.read_text(errors="replace").splitlines()
+        except OSError as error:
+            raise CrossingsError(f"{log}: {error.strerror}") from None
+        if not lines or not lines[0].startswith("signoff sim "):
+            raise CrossingsError(f"{log} does not begin with its signoff sim command")
+        self.command = lines[0].strip()
+        self.benches = list(itertools.takewhile(lambda word: not word.startswith("-"), self.command.split()[3:]))
+
+        self.void, self.verdicts, self.schematic = {}, {}, []
+        for line in map(str.strip, lines[1:]):
+            run, verdict = RUN_LINE.fullmatch(line), VERDICT.fullmatch(line)
+            if run and run[1] in self.benches and not FIGURE_LIST.fullmatch(run[4]):
+                reason = run[4].split("; see ")[0]
+                self.void.setdefault((run[1], run[2]), []).append(f"{show(run[3])}: {reason}" if run[3] else reason)
+            if verdict:
+                self.verdicts[verdict[1]] = verdict[2]
+            for cells in SCHEMATIC.findall(line):
+                self.schematic += [cell.strip() for cell in cells.split(",")]
+
+
+# worst values
+
+def parameters(point):
+    """{name: value} of a point such as 'frac=0.0 range_sel=1.0'."""
     found = {}
-    for table in tables:
-        for row in table.get("spec", []):
-            if row.get("stretch") or row.get("samples") or corner not in row.get("corners", [corner]):
-                continue
-            found.setdefault(row["figure"], []).append(row)
-    return found
-
-
-def left_out(tables):
-    """Names of the rows that limits() never judges at a crossing."""
-    return [row["name"] for table in tables for row in table.get("spec", [])
-            if row.get("stretch") or row.get("samples") or "corners" in row]
-
-
-def points(arguments):
-    """Every combination of the --at sweeps in a call's arguments, as {name: value}."""
-    sweeps = []
-    for flag, value in zip(arguments, arguments[1:]):
-        if flag == "--at":
-            name, values = value.split("=", 1)
-            sweeps.append([(name, float(number)) for number in values.split(",")])
-    return [dict(combination) for combination in itertools.product(*sweeps)]
-
-
-def jobs(config, folder, benches=BENCHES, root="."):
-    """One signoff sim call per corner and bench, corners outermost."""
-    return [Job(Path(folder) / corner["name"] / bench, corner["name"], bench, list(extra))
-            for corner in corners(load(config, root)) for bench, extra in benches.items()]
-
-
-# results of one call
-
-def parse_label(text):
-    """{name: value} from a label such as 'range_sel=0.0 vdd=1.8'."""
-    found = {}
-    for part in text.split():
+    for part in point.split():
         name, _, value = part.partition("=")
         try:
-            found[name] = float(value)
+            found[name] = f"{float(value):g}"
         except ValueError:
             found[name] = value
     return found
 
 
-def show_label(point):
-    return " ".join(f"{name}={value:g}" for name, value in point.items())
+def show(point):
+    return " ".join(f"{name}={value}" for name, value in parameters(point).items())
 
-
-def summary_lines(text, bench, corner):
-    """[(label text, what follows the colon)] of signoff's line for each run of this bench and corner."""
-    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}((?: \S+=\S+)*): (.*)")
-    return [(match[1].strip(), match[2].strip()) for match in map(pattern.fullmatch, text.splitlines()) if match]
-
-
-def read_logs(folder):
-    """(figures as [(name, value)], error lines, garbled lines) of one run folder."""
-    figures, errors, garbled = [], [], []
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if not path.exists():
-            if name == "run.log":
-                errors.append(f"no {name} in {folder}")
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            if ERROR.match(line):
-                errors.append(line.strip())
-                continue
-            match = FIGURE.match(line)
-            if not match:
-                continue
-            try:
-                value = float(match[2])
-            except ValueError:
-                value = math.nan
-            if math.isfinite(value):
-                figures.append((match[1].lower(), value))
-            else:
-                garbled.append(line.strip())
-    return figures, errors, garbled
-
-
-def last_line(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1] if lines else "no output"
-
-
-def collect(place, bench, corner, extra):
-    """The runs of one call, one per point of its sweep, each with its figures or the reason it is void."""
-    place = Path(place)
-    runs = []
-    log = place / "sim.log"
-    status = place / "status"
-    text = log.read_text(errors="replace") if log.exists() else None
-    code = status.read_text().strip() if status.exists() else None
-    lines = summary_lines(text, bench, corner) if text is not None else []
-    for point in points(extra):
-        run = Run(point, show_label(point))
-        runs.append(run)
-        if text is None:
-            run.void = "signoff sim left no output: the call was not made"
-            continue
-        if code is None:
-            run.void = f"signoff sim did not finish: {last_line(text)}"
-            continue
-        found = [(label, rest) for label, rest in lines if parse_label(label) == point]
-        if not found:
-            run.void = f"signoff sim printed no result for this run and exited with {code}: {last_line(text)}"
-            continue
-        label, rest = found[-1]
-        folder = place / "sim" / "spec" / bench / (corner + "".join(f"_{part.replace('=', '_')}" for part in label.split()))
-        if folder.is_dir():
-            run.figures, errors, garbled = read_logs(folder)
-        else:
-            run.figures, errors, garbled = [], [f"no run folder {folder}"], []
-        if not FIGURE_LIST.fullmatch(rest):
-            run.void = errors[0] if errors else rest.split("; see ")[0]
-        elif errors:
-            run.void = errors[0]
-        elif garbled:
-            run.void = f"a figure is not a number: {garbled[0]}"
-        elif not run.figures:
-            run.void = "no figure was printed"
-    return runs
-
-
-# judging
 
 def number(value):
     return f"{value:.5g}"
@@ -240,103 +138,60 @@ def margin(value, row):
     return min(value - row.get("min", -math.inf), row.get("max", math.inf) - value)
 
 
-def worst(values, row):
-    """The entry (value first) of the least margin; the first one wins a tie."""
-    return min(values, key=lambda entry: margin(entry[0], row))
+def worst(entries, row):
+    """The (point, value) of least margin; the first one wins a tie."""
+    return min(entries, key=lambda entry: margin(entry[1], row))
 
 
-def applies(row, point):
-    """Whether a row judges the run at this point of the sweep. A name that the call does not sweep is
-    left at the deck's own value, so it cannot exclude the run."""
-    for name, allowed in row.get("at", {}).items():
-        if name not in point:
-            continue
-        allowed = allowed if isinstance(allowed, list) else [allowed]
-        if not any(same(point[name], value) for value in allowed):
-            return False
-    return True
+def figure_text(entries, row):
+    """The worst value with its point, at each level where the points have one."""
+    levels = {}
+    for entry in entries:
+        level = parameters(entry[0]).get(LEVEL)
+        levels.setdefault(None if level is None else float(level), []).append(entry)
+    if list(levels) == [None]:
+        point, value = worst(entries, row)
+        several = len({point for point, _ in entries}) > 1
+        return number(value) + (f" ({show(point)})" if several and point else "")
+    picked = [worst(levels[level], row) for level in sorted(levels, key=lambda level: (level is None, level))]
+    return ", ".join(number(value) + (f" ({show(point)})" if point else "") for point, value in picked)
 
 
-def same(first, second):
-    try:
-        return float(first) == float(second)
-    except (TypeError, ValueError):
-        return str(first) == str(second)
+def judge(corner, rows, values, void):
+    """(figures, limits, status) of one bench at one corner; rows with one figure and one limit are shown as one."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["figure"], row.get("min"), row.get("max"), row.get("unit")), []).append(row)
 
-
-def narrowing(row, runs):
-    """The part of a row's sweep that leaves out some of the call's points, as 'sampling=0', else ''."""
-    parts = []
-    for name, allowed in row.get("at", {}).items():
-        swept = [run.point[name] for run in runs if name in run.point]
-        allowed = allowed if isinstance(allowed, list) else [allowed]
-        kept = [value for value in dict.fromkeys(swept) if any(same(value, other) for other in allowed)]
-        if len(kept) < len(set(swept)):
-            parts.append(f"{name}=" + ",".join(f"{value:g}" if isinstance(value, float) else str(value) for value in kept))
-    return " ".join(parts)
-
-
-def judge(corner, bench, runs, rows):
-    """One table row from the runs of a bench at a corner. rows: {figure: [row]} from limits()."""
-    values = {}
-    for run in runs:
-        for name, value in run.figures:
-            values.setdefault(name, []).append((value, run.label, run.point))
-    several = len(runs) > 1
-
-    shown, bounds, misses = [], [], []
-    for name, found in values.items():
-        judging = []
-        for row in rows.get(f"{bench}.{name}", []):
-            judged = [entry for entry in found if applies(row, entry[2])]
-            if not judged:
+    shown, limits, misses, absent, lost = [], [], [], [], []
+    for (figure, *_), members in groups.items():
+        name, row = figure.split(".", 1)[1], members[0]
+        limits.append(f"{name} {bound_text(row)}")
+        entries = []
+        for member in members:
+            if member["name"] not in values:
+                absent.append(member["name"])
                 continue
-            judging.append((row, judged))
-            bound = (f"{name} {bound_text(row)}", narrowing(row, runs))
-            if bound not in bounds:
-                bounds.append(bound)
-            value, label, _ = worst(judged, row)
-            if margin(value, row) < 0:
-                miss = f"{name} = {number(value)}" + (f" at {label}" if several and label else "") + f" ({bound_text(row)})"
-                if miss not in misses:
-                    misses.append(miss)
-        if judging and any(LEVEL in entry[2] for entry in found):
-            levels = {}
-            for entry in found:
-                levels.setdefault(entry[2].get(LEVEL), []).append(entry)
-            parts = []
-            for level, entries in sorted(levels.items(), key=lambda item: (item[0] is None, item[0] or 0)):
-                value, label, _ = worst(entries, judging[0][0])
-                parts.append(f"{number(value)} ({label})" if label else number(value))
-            shown.append(f"{name} = " + ", ".join(parts))
-        elif judging:
-            value, label, _ = worst(found, judging[0][0])
-            where = f" ({label})" if several and label and len({entry[0] for entry in found}) > 1 else ""
-            shown.append(f"{name} = {number(value)}{where}")
-        else:
-            least, greatest = min(entry[0] for entry in found), max(entry[0] for entry in found)
-            shown.append(f"{name} = {number(least)}" + (f" to {number(greatest)}" if greatest != least else ""))
+            here = [(point, value) for where, point, value in values[member["name"]] if where == corner]
+            lost += [member["name"]] if not here else []
+            entries += [entry for entry in here if entry not in entries]
+        if not entries:
+            continue
+        shown.append(f"{name} = {figure_text(entries, row)}")
+        outside = [entry for entry in entries if margin(entry[1], row) < 0]
+        if outside:
+            point, value = worst(outside, row)
+            count = f", {len(outside)} of {len(entries)} values" if len(entries) > 1 else ""
+            misses.append(f"{name} = {number(value)}" + (f" at {show(point)}" if point else "") + f" ({bound_text(row)}{count})")
 
-    voids = [f"{run.label}: {run.void}" if several and run.label else run.void for run in runs if run.void]
-    if voids:
-        status = "void: " + "; ".join(voids) + ("; missed: " + "; ".join(misses) if misses else "")
-    elif misses:
-        status = "missed: " + "; ".join(misses)
-    else:
-        status = "met"
-    # a bound held at some points only says so, unless the same bound holds at every point
-    plain = {text for text, where in bounds if not where}
-    limits_text = ", ".join(text + (f" (at {where})" if where else "") for text, where in bounds if not (where and text in plain))
-    return Row(corner, bench, ", ".join(shown) or "none", limits_text or "none", status)
-
-
-def netlist_changes(places):
-    """Names of the netlists that differ between the calls' own copies."""
-    digests = {}
-    for place in places:
-        for path in sorted((Path(place) / "sim" / "netlists").glob("*.spice")):
-            digests.setdefault(path.name, set()).add(hashlib.md5(path.read_bytes()).hexdigest())
-    return sorted(name for name, found in digests.items() if len(found) > 1)
+    # signoff sim leaves every value of a row out of values.csv once one of its runs is void
+    voids = list(void)
+    if absent and not void:
+        voids.append(f"signoff sim gave no value of {names(absent)}, void at another corner")
+    if lost:
+        voids.append(f"no value of {names(lost)} at this corner")
+    status = "; ".join(([("void: " + "; ".join(voids))] if voids else []) + (["missed: " + "; ".join(misses)] if misses else []))
+    return ", ".join(shown), ", ".join(limits), status or "met"
 
 
 # document
@@ -346,59 +201,106 @@ def escape(text):
     return re.sub(r"(?<=\w)_(?!\w)", r"\\_", text)
 
 
+def names(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
+
+
 def corner_text(corner):
     passives = "typical R and C" if corner.get("res", "typ") == "typ" else f"{corner['res']} R and C"
     return f"{corner['name']} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {passives})"
 
 
-def arguments_text(benches):
-    grouped = {}
-    for bench, extra in benches.items():
-        grouped.setdefault(" ".join(extra), []).append(bench)
-    parts = [f"``{extra}`` for {' and '.join(names)}" for extra, names in grouped.items() if extra]
-    if not parts:
-        return "with no further arguments"
-    return "with " + (", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0])
+def netlist_text(tables, schematic):
+    drawn = [cell for table in tables for cell in table.get("cell", []) if cell.get("layout") and cell["name"] not in schematic]
+    parts = [f"the runs simulate {cell['name']} from its extracted layout ("
+             + ("R and C" if cell.get("parasitics") == "rc" else "C only") + ")" for cell in drawn]
+    if schematic:
+        parts.append(f"signoff sim reports {names(schematic)} as simulated from their schematics")
+    text = ", and ".join(parts) or "signoff sim names no netlist"
+    return text[0].upper() + text[1:] + "."
 
 
-SCHEMATIC = re.compile(r"Not a sign-off\. Schematic of ([^;]+);")
+def left_out_lines(rows, corners):
+    reasons = {}
+    for row in rows:
+        if any(judged(row, corner) for corner in corners):
+            continue
+        if row.get("stretch"):
+            reason = "gate{} nothing (stretch)"
+        elif row.get("samples"):
+            reason = "need{} mismatch samples"
+        else:
+            reason = "hold{} at " + names(row["corners"]) + " only"
+        reasons.setdefault(reason, []).append(row["name"])
+    if not reasons:
+        return ["Every row of these benches is judged."]
+    return ["These rows of the benches are not judged here:", ""] + [
+        f"- {names(found)}, which {reason.format('s' if len(found) == 1 else '')}" for reason, found in reasons.items()]
 
 
-def schematic_cells(places):
-    """The cell lists that signoff sim reports as simulated from their schematics, one entry per distinct list."""
-    found = []
-    for place in places:
-        log = Path(place) / "sim.log"
-        text = log.read_text(errors="replace") if log.exists() else ""
-        for match in SCHEMATIC.finditer(text):
-            if match[1].strip() not in found:
-                found.append(match[1].strip())
-    return found
+def write(config, output, folders):
+    """Writes the document and returns the number of table rows and the misses."""
+    tables = load(config)
+    corners = tables[0].get("corner", [])
+    if not corners:
+        raise CrossingsError(f"{config} adds no [[corner]]")
+    corner_names = [corner["name"] for corner in corners]
+    rows = [row for table in reversed(tables) for row in table.get("spec", [])]
+    bench_names = [bench["name"] for table in tables for bench in table.get("bench", [])]
 
+    calls = [Call(folder) for folder in folders]
+    home = {}
+    for call in calls:
+        for bench in call.benches:
+            if bench not in bench_names:
+                raise CrossingsError(f"{bench} is not a bench of {config}")
+            home[bench] = call
+        for name, found in call.values.items():
+            if name not in {row["name"] for row in rows}:
+                raise CrossingsError(f"{name} in the values of {call.command} is not a row of {config}")
+            strange = {where for where, _, _ in found} - set(corner_names)
+            if strange:
+                raise CrossingsError(f"{name} has values at {names(sorted(strange))}, which {config} does not add")
+    called = [row for row in rows if bench_of(row) in home]
 
-def source_text(schematic):
-    if not schematic:
-        return "signoff sim did not say which cells it simulated from their schematics."
-    return ("signoff sim reports " + " and, in other runs, ".join(schematic)
-            + " as simulated from their schematics, and every other cell from its extracted layout.")
+    table, misses = [], []
+    for corner in corner_names:
+        for bench in (bench for bench in bench_names if bench in home):
+            mine = [row for row in called if bench_of(row) == bench and judged(row, corner)]
+            if mine:
+                figures, limits, status = judge(corner, mine, home[bench].values, home[bench].void.get((bench, corner), []))
+                table.append((corner, bench, figures, limits, status))
+                misses += [f"{corner}, {bench}: {status}"] if status != "met" else []
 
+    # signoff's own verdict stands too, so that a row which it did not pass never reads as met
+    for row in called:
+        if any(judged(row, corner) for corner in corner_names):
+            verdict = home[bench_of(row)].verdicts.get(row["name"])
+            if verdict is None:
+                misses.append(f"signoff sim gave no verdict on {row['name']}")
+            elif not verdict.startswith("met"):
+                misses.append(f"signoff sim: row {row['name']}, {verdict}")
 
-def render(date, config, corner_list, rows, skipped, changed, benches=BENCHES, schematic=()):
-    described = {corner["name"]: corner_text(corner) for corner in corner_list}
+    schematic = list(dict.fromkeys(cell for call in calls for cell in call.schematic))
+    described = {corner["name"]: corner_text(corner) for corner in corners}
     lines = [
+        ".. Generated by tb/crossings.py from the runs of make crossings; not to be edited.",
+        "",
         "Crossing corners",
         "================",
         "",
-        f"The crossing corners of {config} were simulated on {date} by ``{COMMAND}``, which calls "
-        f"``signoff sim {config} BENCH --corner CORNER`` once for each bench and corner, {arguments_text(benches)}. "
-        + source_text(schematic) + " "
-        "A figure is judged against the specification's rows and the project's own, except for "
-        + ", ".join(skipped) + ", which hold at the typical corner only, need mismatch samples or are stretch rows.",
-    ]
-    if changed:
-        lines += ["", "Note that these netlists changed while the runs were made, so the rows do not all come from one circuit: "
-                  + ", ".join(changed) + "."]
-    lines += [
+        f"The crossing corners of {config} were simulated on {names(sorted({call.date for call in calls}))} by "
+        "``make crossings``, in these calls:",
+        "",
+        "::",
+        "",
+        *[f"   {call.command}" for call in calls],
+        "",
+        f"{netlist_text(tables, schematic)} Each figure is the worst value of its rows at the corner, at each level of "
+        f"{LEVEL} for the loop, followed by the run that gave it where the bench ran at several points.",
+        "",
+        *left_out_lines(called, corner_names),
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -410,63 +312,29 @@ def render(date, config, corner_list, rows, skipped, changed, benches=BENCHES, s
         "     - Limits",
         "     - Status",
     ]
-    for row in rows:
-        lines += [
-            f"   * - {escape(described.get(row.corner, row.corner))}",
-            f"     - {escape(row.bench)}",
-            f"     - {escape(row.figures)}",
-            f"     - {escape(row.limits)}",
-            f"     - {escape(row.status)}",
-        ]
-    lines += ["", "Misses", "------", ""]
-    unmet = [row for row in rows if not row.met]
-    lines += [f"- {escape(row.corner)}, {escape(row.bench)}: {escape(row.status)}" for row in unmet] or ["None."]
-    return "\n".join(lines) + "\n"
-
-
-def table(config, folder, output, benches=BENCHES, root="."):
-    """Writes the document and returns its rows."""
-    tables = load(config, root)
-    stamp = Path(folder) / "date"
-    if not stamp.exists():
-        raise CrossingsError(f"{stamp} is missing, so the runs were not started by {COMMAND}")
-    rows, places = [], []
-    for job in jobs(config, folder, benches, root):
-        runs = collect(job.place, job.bench, job.corner, job.extra)
-        rows.append(judge(job.corner, job.bench, runs, limits(tables, job.corner)))
-        places.append(job.place)
-    text = render(stamp.read_text().strip(), config, corners(tables), rows, left_out(tables), netlist_changes(places), benches,
-                  schematic_cells(places))
-    Path(output).write_text(text)
-    return rows
+    for corner, *cells in table:
+        lines += [f"   * - {escape(described[corner])}"] + [f"     - {escape(cell)}" for cell in cells]
+    lines += ["", "Misses", "------", ""] + ([f"- {escape(miss)}" for miss in misses] or ["None."])
+    Path(output).write_text("\n".join(lines) + "\n")
+    return len(table), misses
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
-    listing = commands.add_parser("jobs", help="print one line per signoff sim call: its folder, then its arguments")
-    listing.add_argument("config")
-    listing.add_argument("folder")
-    writing = commands.add_parser("table", help="write the table of the calls' results")
-    writing.add_argument("config")
-    writing.add_argument("folder")
-    writing.add_argument("output")
+    parser.add_argument("config")
+    parser.add_argument("output")
+    parser.add_argument("calls", nargs="+", help="the --out folder of each signoff sim call, with its log beside it as FOLDER.log")
     options = parser.parse_args(argv)
 
     try:
-        if options.command == "jobs":
-            for job in jobs(options.config, options.folder):
-                print(job.place, options.config, *job.arguments)
-            return 0
-        rows = table(options.config, options.folder, options.output)
+        count, misses = write(options.config, options.output, options.calls)
     except CrossingsError as error:
         print(f"Error: {error}", file=sys.stderr)
-        return 1
-    unmet = [row for row in rows if not row.met]
-    print(f"{len(rows)} rows, {len(unmet)} not met; see {options.output}")
-    for row in unmet:
-        print(f"  {row.corner} {row.bench}: {row.status}")
-    return 1 if unmet else 0
+        return 2
+    print(f"{count} rows, {len(misses)} misses; see {options.output}")
+    for miss in misses:
+        print(f"  {miss}")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -155,7 +155,8 @@ figures beside the worst.
 
 The last eleven rows are the project's own. The same benches at eleven crossing
 corners outside CI (`make crossings`, extracted core, the loop at zero, half
-and full scale) meet every row; their figures are in doc/crossings.rst.
+and full scale) meet every row judged there. Their figures are in
+doc/crossings.rst.
 
 The plots in doc/ are drawn by doc/plots.py from the runs that `make plots`
 leaves in build/signoff, all with the extracted core (C only) and the bias
@@ -243,8 +244,18 @@ file that is missing.
 `signoff run` on each configuration in signoff/, and prints signoff/pending. It
 takes about 12 minutes on 8 cores.
 
-`make crossings` runs the benches once at the crossing corners of
-tb/crossings.toml (outside CI) and writes doc/crossings.rst, failures too.
+`make crossings` runs `signoff sim` on tb/crossings.toml at its eleven
+crossing corners, outside CI, in two calls one after the other, each on three
+cores (about 5 minutes in all). The loop has a call of its own, swept over both
+ranges, the sampling capacitor on and off, and zero, half and full scale, since
+`--at` reaches every bench of a call. The ota, step, transfer (without
+mismatch samples), startup and headroom benches run at their rows' own points.
+tb/crossings.py then writes doc/crossings.rst from the calls' spec/values.csv:
+the worst figure of each row at each corner, with its limit and whether it was
+met. A missed or void row fails the target after the table is written. The
+rows of tt alone (supply_current, function_typ), which `--corner` would judge
+at every crossing, the mismatch rows and the stretch rows are left out of the
+table.
 
 The benches are plain ngspice decks in tb/, and the measurement scripts beside
 them need Python with numpy and scipy (pytest for the tests); the model needs
