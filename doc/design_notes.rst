@@ -509,7 +509,48 @@ Output clamp on the dominant node
   With the OTA as a transadmittance, the dominant node carries the output
   current times r0, not the output level. Its clamp at the output limits held
   the current to 11 uA where the output admittance alone asked for 140 uA, so
-  the output crawled. The clamp now acts on OUT itself.
+  the output crawled. The clamp was moved to OUT itself, which is where the
+  wind-up below came from.
+
+Wind-up at the rails
+  With the clamp at OUT and nothing else, the dominant state ran to its full
+  drive (a0 times the pair's linear range, 1e4 to 1e6 V) whenever OUT sat on a
+  rail. Under 4 x full scale OUT rose to 2.92 V and took milliseconds to come
+  back. Five attempts, run on the model bench at the five corners unless
+  said otherwise:
+
+  1. The drive fades as OUT reaches a rail, as 1 / (1 + exp(z)) with z capped
+     at 80. The loop deck's operating point failed (gmin and source stepping),
+     and the transient fallback left OUT at 0.036 V. Past the cap the drive
+     no longer depended on OUT or the input, so Newton's steps swung from
+     rail to rail.
+  2. A steep term added to the dominant state past each rail, in place of the
+     fade. The overload stopped at 1.2 us with its time step too small. The
+     term closes a loop around the whole OTA whose gain is the drive over the
+     knee's width, about 20 times a0, and it oscillated.
+  3. The fade again, with an output current limit on the transadmittance's
+     current. The step settled in 3.44 us against 1.40 us at tt, because
+     the transadmittance's current carries g1 times OUT's swing in the
+     middle of the band (160 uA for a 0.8 V step), and the limit clipped it.
+     The limits now fade the drive too, on the current that OUT really
+     delivers.
+  4. The dominant state bounded a little past each rail, with a stiff clamp
+     at OUT. The step settled 31 to 68 % away from the transistors, since
+     the state swings by g1 r0 times OUT's step (14 V for 0.8 V at tt) in
+     normal settling, far past any bound near the rails.
+  5. The fade of attempt 3 gave a recovery 16 to 45 % faster than the
+     transistors'. Their inner stages saturate (X at 0 V, Y at VDD), and OUT
+     leaves the rail 0.25 to 0.45 us after SENSE crosses REF, where the model
+     turned at once. The OTA bench now holds OUT on each rail for 20 us with
+     900 mV at INN and reads the delay beyond that after 1.5 us (0.17 to
+     0.42 us at the high rail). Two states of the model hold the drive off for
+     that long after it turns. The recovery then agreed within 1.1 to 24.7 %.
+
+  A unity follower asked for 3 V still failed its operating point, landing at
+  -1.86 V. The fade is now written as exp(-softplus(z)), with no cap, and a
+  stiff clamp 20 mV past each rail keeps Newton's trial steps near the rails.
+  The decks' operating points now converge by source stepping where gmin
+  stepping fails, and tests/test_model.py runs that follower.
 
 Charge at OUT lost by the compiler
   OpenVAF dropped the reactive part of ddt(V(out)) when it appeared in two

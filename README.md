@@ -165,36 +165,53 @@ the circuit at tt. The loop gain's unity crossing and phase margin are read as
 tb/margin.py reads them, and the noise legend gives the noise bench's own total
 from 1 kHz to 1 MHz. step.png overlays the transistor circuit and the
 Verilog-A model from one run of the model bench, at the corner and range of
-the slowest step (ss_cold, 160 kOhm range). These plots were drawn before the
-class-AB control and the pair's cascodes were added, and they have not been
-redrawn since.
+the slowest step (ss_hot, 160 kOhm range). The plots and doc/layout.png were
+last drawn by `make plots` from the circuit with the class-AB control and the
+pair's cascodes.
 
 ## Model
 
 model/bolmon.va is the behavioural model for system simulation and long
 records, compiled by OpenVAF (`make model`). It holds two modules. bolmon_ota
-is the OTA as a transadmittance (a dominant pole, the zero pair and pole pair
-of the double pole-zero cancellation, a right-half-plane zero and a pole beyond
-it), an output admittance, the input offset, the input pair's linear range
-(which sets the slew rate) and the output limits. bolmon_string is the
-selected string's resistance with its voltage coefficient, its feedback
-capacitance, the sense node's capacitance and the force gate. The photodiode
-and the sampling capacitor stay outside the model as plain elements. The model
-is continuous-time only.
+(pins INP, INN, OUT, VDD, VSS) is the OTA as a transadmittance (a dominant
+pole, the zero pair and pole pair of the double pole-zero cancellation, a
+right-half-plane zero and a pole beyond it), an output admittance, the input
+offset and the input pair's linear range, which sets the slew rate. Its large
+signal follows the transistors: the drive into the dominant pole fades as OUT
+reaches a rail (set from VDD and VSS) or its current reaches the source or
+sink limit, and after a long stay on a rail the drive is held off for the
+inner stages' saturation delay once it turns. So the model does not wind up.
+bolmon_string is the selected string's resistance with its voltage
+coefficient, its feedback capacitance, the sense node's capacitance, the force
+gate and the force gate's junction, which catches IN below ground in overload.
+The photodiode and the sampling capacitor stay outside the model as plain
+elements. The model is continuous-time only.
 
 The model bench (tb/model.py, a command bench) fits every parameter at each
 corner from block simulations of the extracted core and the bias cells: the
-OTA's gain, output impedance and pulse response on the step bench's load
-(tb/model/ota.sp), and the string's resistance and the offset from a DC sweep
-of the closed loop (tb/model/string.sp). It then runs the transistors and the
-model on the step bench's full-scale step and prints settle_error_pct, with
-the model's own figures: its OTA's crossover and phase margin on the step's
-load, the loop's phase margin, and the two doublets (the transadmittance's
-lowest non-dominant pole and the output node's pole, each against the zero
-pair). At tt the poles sit at 5.5 and 6.3 MHz against a complex zero pair at
-5.4 MHz in the 160 kOhm range, which is the double pole-zero cancellation seen
-from the model. Long records run on the fitted model
-(`make records`, doc/records.rst).
+OTA's gain, output impedance, pulse response and rail steps on the step
+bench's load (tb/model/ota.sp), with OUT also held at mid-scale for the
+current limits and held on each rail for 20 us for the saturation delay, and
+the string's resistance and the offset from a DC sweep of the closed loop
+(tb/model/string.sp). It then runs the transistors and the model side by side
+on three benches and prints each pair of figures:
+
+| Bench | Transistors | Model | Compared |
+|---|---|---|---|
+| Full-scale step | tb/step.sp | tb/model/step.sp | settling time (settle_error_pct, locked row) |
+| Four times full scale for 20 us, then mid-scale | tb/overload.sp | tb/model/overload.sp | recovery to 0.1 % of full scale (recovery_error_pct) |
+| Loop gain at mid-scale | tb/loop.sp | tb/model/loop.sp | phase margin and crossover (loop_pm_error_deg, loop_crossover_error_pct) |
+
+It also prints the model's own figures: its OTA's crossover and phase margin
+on the step's load, and the two poles of the loaded gain nearest the zero
+pair, each with its Q and its nearest zero. The poles and zeros come from the
+transadmittance and from the nodal matrices of OUT with its output admittance
+and load, so a pole of the output admittance shows up as a zero. At tt in the
+160 kOhm range the loaded gain has a pole pair at 4.98 MHz (Q 0.89), with the
+output admittance's corner at 5.20 MHz as its nearest zero and the zero pair
+at 5.44 MHz, which is the double pole-zero cancellation seen from the model
+(`signoff sim signoff/bolmon.toml model --corner tt`). Long records run on the
+fitted model (`make records`, doc/records.rst).
 
 ## Sign-off
 
