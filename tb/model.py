@@ -360,7 +360,9 @@ def rail_delays(time, out, low, high):
         window = (time > start) & (time < stop) & (away > RAIL_LEFT)
         if not window.any():
             raise MeasureError(f"OUT does not leave its rail within {1e6 * (stop - start):.2g} us of the step at {1e6 * start:.3g} us")
-        found.append(time[window][0] - start)
+        index = np.argmax(window)
+        fraction = (RAIL_LEFT - away[index - 1]) / (away[index] - away[index - 1])
+        found.append(time[index - 1] + fraction * (time[index] - time[index - 1]) - start)
     return found
 
 

@@ -66,7 +66,7 @@ wrdata ota_zout.txt real(v(out)) imag(v(out)) real(i(vprobe)) imag(i(vprobe))
 
 * 80 ns pulses of 10, 40 and 120 mV at INN show the input pair's compression, 300 mV steps drive OUT to each
 * rail and back, then 900 mV for 20 us saturate it there as an overload does
-tran 1n 51u 0 2n
+tran 1n 51u 0 5n
 wrdata ota_tran.txt v(drive) v(out)
 
 * the same steps with OUT held at mid-scale give the source and sink limits
