@@ -288,10 +288,10 @@ PULSES = [(0.3e-6 + 0.5e-6 * index, amplitude) for index, amplitude in enumerate
 PULSE_SETTLE = 0.35e-6
 RAIL_STEPS = (3.3e-6, 4.8e-6, 6.3e-6, 7.8e-6)
 
-# 900 mV at INN for 20 us saturates the inner stages at the high rail, then at the low one; each ends with a step
+# 900 mV at INN for 20 us saturates the inner stages at the high rail, then at the low one; each ends with a ramp
 # that drives OUT off its rail
-DEEP_RELEASES = (28e-6, 49.5e-6)
-DEEP_WINDOW = 1.5e-6
+DEEP_RELEASES = (28e-6, 51e-6)
+DEEP_WINDOW = 3e-6
 
 # OUT has left a rail once it is this far from it
 RAIL_LEFT = 0.05
@@ -527,12 +527,20 @@ def main():
         ota["headroom_low"], ota["headroom_high"] = low, vdd - high
         ota["vout_op"] = float(tran["out"][0])
 
-        # the inner stages' saturation: the delay after 20 us on a rail beyond the delay after 1.5 us
+        # the inner stages' saturation: first the delay after 20 us on a rail beyond the delay after 1.5 us
         low_short, high_short, high_long, low_long = rail_delays(time, tran["out"], low, high)
         ota["sat_low"], ota["sat_high"] = max(low_long - low_short, 0.0), max(high_long - high_short, 0.0)
         time, hold = read(folder / "ota_hold.txt", ["held", "out", "in"])
         ota["isource"], ota["isink"] = current_limits(time, hold["held"], hold["out"], hold["in"], string["rf"] + string["rsw"])
         out_clamp, string["vin_min"] = clamp_levels(folder / "overload_transistor.txt")
+
+        # then the model on the same steps, its delays after 20 us set to the transistors'
+        (folder / "params.spice").write_text(model_card(ota, string))
+        simulate(folder, "rails_model", deck(BENCHES / "model/rails.sp", header, netlist))
+        time, tran = read(folder / "rails_model.txt", ["drive", "out"])
+        _, _, model_high, model_low = rail_delays(time, tran["out"], low, high)
+        ota["sat_low"] = max(ota["sat_low"] + low_long - model_low, 0.0)
+        ota["sat_high"] = max(ota["sat_high"] + high_long - model_high, 0.0)
     except (MeasureError, OSError) as error:
         print(f"note: the model's large-signal terms cannot be fitted, so it is not run: {error}")
         return 0

@@ -324,7 +324,7 @@ vo out 0 0.8""", "tran 100n 2m 0 1u\nwrdata limits.txt i(vo)")
 
 def rail_waveform(low_short, high_short, high_long, low_long):
     """OUT of the OTA bench's rail steps, leaving each rail RAIL_LEFT + 10 mV in one step after the given delay."""
-    time = np.arange(0, 51e-6, 1e-9)
+    time = np.arange(0, 54e-6, 1e-9)
     low, high = 0.07, 1.76
     out = np.full_like(time, 0.8)
     for start, level in ((model.RAIL_STEPS[0], low), (model.RAIL_STEPS[1] + low_short, high),
@@ -419,3 +419,13 @@ def test_model_decks_match_their_benches(bench, kept):
         return [line for line in path.read_text().splitlines() if line.startswith(kept)]
 
     assert lines(ROOT / f"tb/model/{bench}.sp") == [line for line in lines(ROOT / f"tb/{bench}.sp") if not line.startswith("wrdata")]
+
+
+def test_model_rails_deck_matches_the_ota_bench():
+    """The model's rail deck drives INN exactly as the OTA bench does."""
+    kept = ("vdrive", "cfb", "lfb", "vshift", "eshift", "ipd", "cpd", "rpd", "xcs", "cwire", ".param")
+
+    def lines(path):
+        return [line for line in path.read_text().splitlines() if line.startswith(kept)]
+
+    assert lines(ROOT / "tb/model/rails.sp") == lines(ROOT / "tb/model/ota.sp")

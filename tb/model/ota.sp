@@ -39,7 +39,7 @@ eshift shifted 0 out 0 1
 vshift shifted lowered 0.4
 lfb lowered inn 1g
 cfb inn drive 1k
-vdrive drive 0 dc 0.4 ac 1 pwl(0u 0.4 0.3u 0.4 0.302u 0.41 0.382u 0.41 0.384u 0.4 0.8u 0.4 0.802u 0.39 0.882u 0.39 0.884u 0.4 1.3u 0.4 1.302u 0.44 1.382u 0.44 1.384u 0.4 1.8u 0.4 1.802u 0.36 1.882u 0.36 1.884u 0.4 2.3u 0.4 2.302u 0.52 2.382u 0.52 2.384u 0.4 2.8u 0.4 2.802u 0.28 2.882u 0.28 2.884u 0.4 3.3u 0.4 3.31u 0.7 4.8u 0.7 4.81u 0.1 6.3u 0.1 6.31u 0.7 7.8u 0.7 8u 0.7 8.01u -0.5 28u -0.5 28.01u 0.7 29.5u 0.7 29.51u 1.3 49.5u 1.3 49.51u 0.1 51u 0.1)
+vdrive drive 0 dc 0.4 ac 1 pwl(0u 0.4 0.3u 0.4 0.302u 0.41 0.382u 0.41 0.384u 0.4 0.8u 0.4 0.802u 0.39 0.882u 0.39 0.884u 0.4 1.3u 0.4 1.302u 0.44 1.382u 0.44 1.384u 0.4 1.8u 0.4 1.802u 0.36 1.882u 0.36 1.884u 0.4 2.3u 0.4 2.302u 0.52 2.382u 0.52 2.384u 0.4 2.8u 0.4 2.802u 0.28 2.882u 0.28 2.884u 0.4 3.3u 0.4 3.31u 0.7 4.8u 0.7 4.81u 0.1 6.3u 0.1 6.31u 0.7 7.8u 0.7 8u 0.7 8.01u -0.5 28u -0.5 28.8u 0.7 31u 0.7 31.01u 1.3 51u 1.3 51.8u 0.1 54u 0.1)
 
 .option klu
 
@@ -65,8 +65,9 @@ ac dec 50 0.01 300meg
 wrdata ota_zout.txt real(v(out)) imag(v(out)) real(i(vprobe)) imag(i(vprobe))
 
 * 80 ns pulses of 10, 40 and 120 mV at INN show the input pair's compression, 300 mV steps drive OUT to each
-* rail and back, then 900 mV for 20 us saturate it there as an overload does
-tran 1n 51u 0 5n
+* rail and back, then 900 mV for 20 us saturate it there as an overload does, and a 0.8 us ramp releases it
+* about as fast as IN comes back in the overload bench
+tran 1n 54u 0 5n
 wrdata ota_tran.txt v(drive) v(out)
 
 * the same steps with OUT held at mid-scale give the source and sink limits
