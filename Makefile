@@ -11,7 +11,7 @@ MODEL := build/model/bolmon.osdi
 
 space := $(subst ,, )
 
-.PHONY: all pydeps netlists layout model kelvin gdscheck fbnet benches crossings plots records test pytest signoff pending clean
+.PHONY: all pydeps netlists layout model kelvin gdscheck fbnet benches crossings plots records offset300 test pytest signoff pending clean
 
 all: pydeps netlists layout model benches
 
@@ -97,6 +97,13 @@ RECORD_CORNERS := tt,ss_cold
 records: netlists layout model
 	-signoff sim signoff/bolmon.toml model --corner $(RECORD_CORNERS)
 	python3 tb/records.py build/signoff/bolmon.sim.model/spec/model doc/records.rst --corners $(RECORD_CORNERS)
+
+# the offset sigma over 300 mismatch draws of the extraction at tt, outside CI, since the row's 40 draws give a
+# rough figure; the table is printed even when a row misses, and the target fails after it
+OFFSET_RUN := build/signoff/offset300
+offset300: netlists layout model
+	@status=0; signoff sim signoff/bolmon.toml transfer --corner tt --samples 300 -j 3 --out $(OFFSET_RUN) || status=$$?; \
+	grep -i 'offset sigma' $(OFFSET_RUN)/spec/table.md || status=1; exit $$status
 
 test: pydeps pytest kelvin signoff pending
 
