@@ -107,7 +107,7 @@ offset300: netlists layout model
 
 test: pydeps pytest kelvin signoff pending
 
-pytest:
+pytest: pydeps
 	python3 -m pytest -q tests
 
 signoff: netlists layout model build/gen/bolmon_fbnet.sch
