@@ -154,7 +154,7 @@ from .noise, since ngspice's devices are silent in transient.
      - 160 uA max
      - 152.4 uA
      - 152.4 uA
-     - tt
+     - tt, judged there only
      - extracted (C)
    * - Output after a cold supply ramp, half scale
      - 0.70 to 0.90 V
@@ -166,7 +166,7 @@ from .noise, since ngspice's devices are silent in transient.
      - 2 % max
      - 0.0005 %
      - 0.0005 %
-     - tt
+     - tt, judged there only
      - extracted (C)
    * - Smallest step over mean step, 0 to full scale
      - 0.5 min
@@ -279,9 +279,231 @@ range's DC load. The typical column gives the 160 kOhm range first where a row
 runs in both ranges; for the rows over the input range it gives the spread at
 tt. The area is bolmon_core.area_um2 from ``signoff run
 signoff/bolmon_core.toml``. Both stretch rows are met. The same benches at
-eleven crossing corners outside CI are in doc/crossings.rst. Forty samples give
-a rough sigma: 300 samples of the schematic at tt gave 1.17 mV, and their first
-40 gave 1.36 mV.
+eleven crossing corners outside CI are in doc/crossings.rst.
+
+Over the corners
+----------------
+
+Two rows are judged at tt only, and the locked limits give the reason for
+each. The supply current row (supply_current) stands at tt because the
+specification states the supply current at the typical corner only. The
+transimpedance error row (function_typ) stands at tt because the absolute
+transimpedance follows the poly sheet resistance, which the specification
+bounds only at the typical corner. Over the five corners these figures spread
+as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Min and max at
+   * - Transimpedance, 160 kOhm range
+     - 133.1 kOhm
+     - 160.0 kOhm
+     - 187.4 kOhm
+     - ff_cold, ss_hot
+   * - Transimpedance, 40 kOhm range
+     - 33.27 kOhm
+     - 40.00 kOhm
+     - 46.86 kOhm
+     - ff_cold, ss_hot
+   * - Full-scale output above REF, 160 kOhm range
+     - 0.666 V
+     - 0.801 V
+     - 0.939 V
+     - ff_cold, ss_hot
+   * - Full-scale output above REF, 40 kOhm range
+     - 0.666 V
+     - 0.800 V
+     - 0.938 V
+     - ff_cold, ss_hot
+   * - Supply current, no input
+     - 106.1 uA
+     - 152.4 uA
+     - 206.9 uA
+     - ss_cold, ff_hot
+
+The transimpedance and the supply current come from ``signoff sim
+signoff/bolmon.toml transfer startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 3`` (rt_high_kohm and rt_low_kohm of the transfer bench, idd_ua
+of the startup bench), and the full-scale output from the swing bench's run
+below (out_fs_v), all on 2026-12-25 on the extracted core (C only) with the
+bias cells from their schematics. The startup bench reads the supply current
+30 us after the end of a 1 us and of a 1 ms ramp. The two readings differ by
+up to 4 uA, and the table takes the lower one for the minimum and the higher
+one elsewhere.
+
+The strings follow the poly corner (high at ss, low at ff), so the
+transimpedance moves by -17 to +17 % while the range ratio stays at 4.000.
+The supply current follows the bias cell's current, which the same run reads
+at 3.74 uA at ss_cold and 6.63 uA at ff_hot. At ff_hot the block draws
+206.9 uA, above the 160 uA that binds at tt.
+
+Offset over more samples
+------------------------
+
+The offset sigma rows judge the transfer bench's 40 fixed-seed samples at tt,
+which give a rough sigma. Over 300 samples the extraction and the schematic
+agree within the sampling spread of a 300-sample sigma, and both stay under the
+1.5 mV of the stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 50
+
+   * - Offset sigma
+     - Samples at tt
+     - Netlist
+     - Run
+   * - 0.885 mV
+     - 40, the rows'
+     - extracted (C)
+     - ``make test`` (``signoff run signoff/bolmon.toml``)
+   * - 1.143 mV
+     - 300
+     - extracted (C)
+     - ``make offset300``
+   * - 1.17 mV
+     - 300
+     - schematic
+     - ``signoff sim signoff/bolmon.toml transfer --corner tt --samples 300
+       --schematic``
+
+The first 40 of the extraction's 300 samples are the rows' 40, and the seven
+sets of 40 among the 300 read 0.885 to 1.247 mV. The design notes (Amplifier,
+the offset sigma) explain the spread from the kit's mismatch model.
+
+Output swing and overload
+-------------------------
+
+OUT follows the photocurrent linearly past full scale, by 24 % at ss_hot and
+by more at the other corners. The swing bench
+(tb/swing.sp) sweeps the photocurrent from zero to four times full scale in
+the closed loop and takes the linear swing as OUT - REF where SENSE has left
+its zero-current level by 1 mV, which is 1 mV of error at OUT. The clamp is OUT
+at four times full scale.
+
+======= ======= ======= ======= ======= ======= =======
+\       160 kOhm range          40 kOhm range
+------- ----------------------- -----------------------
+Corner  Linear  x FS    Clamp   Linear  x FS    Clamp
+======= ======= ======= ======= ======= ======= =======
+tt      1.362   1.70    1.762   1.330   1.66    1.706
+ss_cold 1.184   1.34    1.582   1.164   1.32    1.525
+ss_hot  1.183   1.26    1.579   1.163   1.24    1.535
+ff_cold 1.545   2.32    1.946   1.506   2.26    1.893
+ff_hot  1.540   2.18    1.940   1.502   2.12    1.886
+======= ======= ======= ======= ======= ======= =======
+
+Linear is the swing in V above REF, x FS the same in units of full scale, and
+Clamp is OUT in V. The figures come from ``signoff sim signoff/bolmon.toml swing
+powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range_sel=0,1 -j 3`` on
+2026-12-25, on the extracted core (C only) with the bias cells from their
+schematics. ``signoff run`` does not run this bench, since no row reads it.
+
+Under overload OUT clamps 34 to 96 mV below VDD, lower in the 40 kOhm range,
+where it sources more current. The photocurrent that the
+string can no longer carry then pulls IN below VSS until the n+ junctions on
+IN conduct. IN sits at -0.41 to -0.82 V at four times full scale (in_clamp_v,
+same run), lowest at ss_cold in the 40 kOhm range.
+
+.. note::
+
+   Recovery from overload is not given yet. It comes from the model bench's
+   overload run on the transistors (four times full scale for 20 us, then
+   back to mid-scale), which prints the transistors' recovery time.
+
+Power-up
+--------
+
+The powerup bench (tb/powerup.sp) ramps VDD from 0 V in 1 us with every node
+at 0 V, REF and RANGE rising with the supply and the photodiode at half scale
+throughout. The power-up time runs from the end of the ramp until OUT stays
+within 0.8 mV (0.1 % of full scale) of its final level. OUT's drift over the
+last 20 us of the 150 us run (drift_mv) reads 0 at every corner.
+
+======= ========== ==========
+Corner  160 kOhm   40 kOhm
+======= ========== ==========
+tt      15.7 us    16.9 us
+ss_cold 21.9 us    23.2 us
+ss_hot  18.5 us    20.7 us
+ff_cold 12.9 us    13.2 us
+ff_hot  11.2 us    12.1 us
+======= ========== ==========
+
+The figures are from the same run as the output swing, on the extracted core
+(C only) with the bias cells from their schematics. A slow supply ramp was not
+timed.
+
+Range of REF
+------------
+
+The same swing bench sweeps REF from 0 to 1.4 V in 10 mV steps, at zero and at
+full-scale photocurrent in each range. The block works where SENSE - REF stays
+within 1 mV of its value at 0.4 V and the input pair's tail keeps 0.15 V, the
+limit of the tail_headroom row. OUT - REF is no guide, since the photodiode's
+50 MOhm shunt draws REF / 50 MOhm through the string.
+
+======= ============= ============= ============= =============
+Corner  Zero scale    Full scale,   Full scale,   Working range
+                      160 kOhm      40 kOhm
+======= ============= ============= ============= =============
+tt      0.09 to 0.78  0.08 to 0.78  0.08 to 0.78  0.09 to 0.78
+ss_cold 0.08 to 0.44  0.07 to 0.44  0.07 to 0.44  0.08 to 0.44
+ss_hot  0.19 to 0.71  0.19 to 0.65  0.20 to 0.63  0.20 to 0.63
+ff_cold 0.07 to 0.82  0.04 to 0.82  0.04 to 0.82  0.07 to 0.82
+ff_hot  0.23 to 1.09  0.23 to 1.09  0.23 to 1.09  0.23 to 1.09
+======= ============= ============= ============= =============
+
+The figures are in V, from the same run. Over the five corners REF may lie
+between 0.23 and 0.44 V, so the 0.4 V reference has 40 mV of room above it at
+ss_cold, to the sweep's 10 mV step. The upper end is the tail's at every corner but ss_hot at full scale,
+where OUT reaches its clamp first (the tail still has 0.21 to 0.23 V there).
+At the lower end the loop no longer holds SENSE at REF. That end is set at
+zero scale, where OUT stands at REF, except at ss_hot, where the 40 kOhm range
+at full scale sets it 10 mV higher. Only DC was run away from 0.4 V, and the margins and the settling there
+were not.
+
+RANGE input levels
+------------------
+
+RANGE drives two inverters in bolmon_fbnet, which drive the range gates. The
+range_pin bench (tb/range_pin.sp) sweeps RANGE from VSS to VDD in steps of
+VDD / 400 through 1 kOhm, in the closed loop with 5 uA of photocurrent, so OUT
+moves from REF + 0.8 V to REF + 0.2 V as the 40 kOhm range takes over. Low
+holds while OUT stays within 1 mV of its level with RANGE at VSS, and high
+from where OUT is within 1 mV of its level with RANGE at VDD.
+
+======= ======= ========== ========== ========== ==============
+Corner  VDD     Low up to  Threshold  High from  Supply added
+======= ======= ========== ========== ========== ==============
+tt      1.80 V  0.874 V    0.880 V    0.886 V    29.7 uA
+ss_cold 1.62 V  0.751 V    0.766 V    0.769 V    1.0 uA
+ss_hot  1.62 V  0.815 V    0.836 V    0.838 V    12.2 uA
+ff_cold 1.98 V  0.916 V    0.918 V    0.926 V    57.1 uA
+ff_hot  1.98 V  0.966 V    0.973 V    0.997 V    90.4 uA
+======= ======= ========== ========== ========== ==============
+
+The figures come from ``signoff sim signoff/bolmon.toml range_pin --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`` on 2026-12-25, on the extracted core
+(C only) with the bias cells from their schematics. Supply added is the most
+that the supply current rises over its value with RANGE at VSS while RANGE
+sits between the rails. RANGE reads low at 0.75 V or less and high at 1.0 V or
+more at every corner. It is a static pin and should sit at a rail, since a
+level near the threshold costs up to 90 uA of supply.
+
+Area
+----
+
+The drawn core measures 318.0 by 112.5 um, 35,817 um2 (bolmon_core.area_um2
+from ``signoff run signoff/bolmon_core.toml``, drawn layout). The bias cell and
+the bias distribution are not drawn yet, so the block's whole area is not
+known, and the core's figure leaves them out.
 
 Supply rejection
 ----------------
@@ -469,7 +691,9 @@ schematics.
 Open items
 ----------
 
-Nothing is open. signoff/pending lists no item, and both configurations end in
-SIGNOFF PASS in ``make test``. Both stretch rows (DC gain of 110 dB and offset
-sigma of 1.5 mV) are met. The curves were drawn before the class-AB control
+Every row is met, and both configurations end in SIGNOFF PASS in ``make
+test``. Both stretch rows (DC gain of 110 dB and offset sigma of 1.5 mV) are
+met. signoff/pending lists the specification's later work, which is not built
+yet: the third range (third_range) and the offset trim DAC (offset_trim). The
+recovery time from overload is not given yet (Output swing and overload). The curves were drawn before the class-AB control
 and the pair's cascodes were added, and have not been redrawn.

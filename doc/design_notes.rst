@@ -315,10 +315,11 @@ Offset sigma of 1.25 mV against a design target of 1.2 mV
   For every 0.1 mV taken off the 40-sample figure, the larger pair cost the
   loop 0.6 to 0.75 degrees and the degeneration 1.5 degrees, while the ota
   bench lost about 2.5 to 3 degrees either way. So we took step 7.
-  Its gm1 is 1.2 % higher (175 uS at tt), so Cc1 follows
-  Cc1 = CL gm1 / (gmf - gm1) and grows by 1.8 % to 34.3 um square, which
-  brings the loop back to 57.5 degrees (ota bench 62.8). The mirror and its
-  resistors are unchanged. Now the pair gives 0.80 mV and the mirror 0.74 mV
+  Its gm1 is 1.2 % higher (175 uS at tt), so Cc1 = CL gm1 / (gmf - gm1)
+  asks for 1.8 % more capacitance. Cc1 is 36 um square (2.6 pF) in the
+  schematic, 12 % over CL / 2, as the note on the class-AB control sets it
+  for the loop's margin at full scale, so it covers the pair's 1.8 %. The
+  mirror and its resistors are unchanged. Now the pair gives 0.80 mV and the mirror 0.74 mV
   of an expected 1.10 mV.
 
   ``signoff sim`` on the schematic now gives 1.157 mV over 300 samples and
@@ -330,11 +331,33 @@ Offset sigma of 1.25 mV against a design target of 1.2 mV
   With the pair's cascodes added (previous note) the schematic gives
   1.17 mV over 300 samples and 1.36 mV over the row's 40, since the cascodes
   hold the pair's Vds and leave the mirror's share as it was. The extracted
-  core reads 0.89 mV over the row's 40 in ``make test``. That is below what
-  the budget expects, and we take it as a draw of the extraction's own: Magic
-  writes one device a finger, so each finger draws its own threshold and the
-  40 draws are not those of the schematic. A run of 300 samples of the
-  extraction at tt has not been made.
+  core reads 0.885 mV over the row's 40 in ``make test``, and 1.143 mV over
+  300 samples at tt (``make offset300``), whose first 40 are the row's 40.
+
+  The two netlists share one distribution but not the draws. SKY130's
+  continuous FET models, which the runs include, shift each device's
+  threshold by::
+
+    sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)
+
+  with sw_mm_vth0 at 5.856e-3 for pfet_01v8 and 3.356e-3 for nfet_01v8, in
+  V um, where w is the device's whole width and mult its multiplier. The
+  number of fingers (nf) does not enter. The kit's ngspice library writes the
+  same term in its binned models, as vth0_slope / sqrt(l*w*mult). The
+  schematic's M1 is one 240/0.45 device with nf = 24, so its sigma is
+  5.856 / sqrt(108) = 0.563 mV. The extraction writes it as 24 devices of
+  10/0.45, each with 2.76 mV of its own, and their mean has the same
+  0.563 mV. With the same seed, the extraction's devices receive other draws
+  than the schematic's, since there are more of them and they come in
+  another order, so its first 40 samples are not the schematic's first 40.
+
+  Over 300 draws the two read 1.17 and 1.143 mV, within the 4 % sampling
+  spread of a 300-draw sigma. A sigma over 40 draws spreads by about 11 %
+  (1 / sqrt(2 x 39)), so for a true 1.14 mV, 95 % of 40-draw figures fall
+  between 0.89 and 1.40 mV. The row's 0.885 mV is a low set at the edge of
+  that range (about 2 % of sets read lower), and the seven consecutive sets
+  of 40 among the 300 read 0.885 to 1.247 mV. We design against the 300-draw
+  figure, which meets the 1.5 mV stretch row.
 
 Feedback network
 ----------------
@@ -590,3 +613,18 @@ AC sweep noise in the ota bench
   now use KLU, sweep from 10 mHz and couple the drive through 1 kF, which
   keeps the DC-only feedback's loop gain under 1e-2 at 10 mHz. The loop bench
   sweeps from 1 mHz and reads its DC gain there.
+
+REF's range read from OUT - REF
+  The swing bench first took REF's working range as the stretch where
+  OUT - REF stays within 1 mV of its value at 0.4 V. At tt that ended at
+  0.71 V in the 160 kOhm range at zero photocurrent. A rerun of the deck with
+  the sweep written out showed SENSE still on REF there and the tail at
+  0.22 V: the photodiode's 50 MOhm shunt draws REF / 50 MOhm
+  through the string, which moves OUT by 3.2 mV per volt of REF there. The
+  bench now reads SENSE - REF, which is the loop's own error, together with
+  the tail's 0.15 V.
+
+make pytest on a fresh machine
+  In a clone with a Python that had no pytest, ``make pytest`` stopped at
+  once, since only ``make`` and ``make test`` installed the packages. It now
+  installs them where missing too.

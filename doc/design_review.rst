@@ -269,8 +269,8 @@ The signed-off block was read again by three reviewers side by side: the
 circuit and its benches, the layout script and its GDS, and the model and the
 datasheet. Each reran what it doubted in a scratch copy. The cases of the
 circuit and the layout are below, with LM1 from the review of the later modes,
-which falls on the same output stage. The model and datasheet cases (MD1 to
-MD5) are not repaired yet.
+which falls on the same output stage, and the datasheet's cases MD3 and MD5.
+The model's cases (MD1, MD2 and MD4) are not repaired yet.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +349,77 @@ MD5) are not repaired yet.
      - offset_systematic on the extraction (-0.034 to +0.020 mV at the five
        corners with the pair's cascodes); the GDS test keeps
        wiring off the mirror rows' channels.
+   * - MD3
+     - The datasheet gave the transimpedance, the full-scale output and the
+       supply current as tt figures in its worst column. Over the corners the
+       transimpedance runs from 133.1 to 187.4 kOhm in the 160 kOhm range and
+       the supply current from 106.1 to 206.9 uA.
+     - figure wrong
+     - The datasheet gives each as min, typical and max over the five
+       corners, and says that supply_current and function_typ are judged at
+       tt only, with the reasons that the locked limits give.
+     - ``signoff sim signoff/bolmon.toml transfer startup --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` and the swing
+       bench, on the extracted core (datasheet, over the corners).
+   * - MD5
+     - The datasheet lacked the output swing, the overload behaviour and
+       recovery, the power-up time, the range of REF, RANGE's logic levels,
+       and the note that its area leaves out the bias cells, which are not
+       drawn.
+     - figure missing
+     - Three benches that no row reads: swing (tb/swing.sp: photocurrent to
+       four times full scale, and REF from 0 to 1.4 V), powerup
+       (tb/powerup.sp) and range_pin (tb/range_pin.sp). REF works from
+       0.23 to 0.44 V over the five corners, bounded by the input pair's
+       tail at ss_cold. The transistors' recovery time from overload comes
+       from the model bench's overload run and is not in the datasheet yet.
+     - ``signoff sim signoff/bolmon.toml swing powerup --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot --at range_sel=0,1 -j 3``, the same
+       for range_pin without ``--at``, and ``signoff run
+       signoff/bolmon_core.toml`` for the core's area.
+
+Review of the class-AB output and the whole-block plan
+------------------------------------------------------
+
+The circuit with its class-AB output was run on cases that no row names,
+among them the transfer bench over 300 mismatch samples of the extraction, and
+its records were read against the design notes. The cases of the records are
+below. The circuit's cases (CR1, CR2, CR6 to CR8), the plots and layout
+picture of CR4, and the cases of the later modes and the whole block (CR9, WB1
+to WB5) are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - CR3
+     - The extraction's offset sigma was known over the rows' 40 samples
+       only, 0.885 mV, against 1.143 mV over 300 samples of the same
+       extraction. The design notes explained the low figure by one mismatch
+       draw a finger, while the kit's threshold mismatch goes as a slope over
+       sqrt(l w mult), whatever the fingers.
+     - figure wrong
+     - ``make offset300`` runs 300 samples of the extraction at tt (1.143 mV,
+       under the 1.5 mV stretch row). The datasheet gives it beside the rows'
+       40 and the schematic's 300, and the design notes explain the spread by
+       the kit's formula: one distribution, other draws, and the sampling
+       spread of a 40-sample sigma.
+     - ``make offset300``, outside CI.
+   * - CR4
+     - A design note gave Cc1 as 34.3 um, where the schematic has 36 um.
+     - figure wrong
+     - The note follows the schematic: Cc1 at 36 um (2.6 pF), which covers
+       the 1.8 % that the larger pair's gm1 asks for.
+     - the schematic's CC1 (W = L = 36).
+   * - CR5
+     - signoff/pending said that the whole specification was built, while
+       its later work, the third range and the offset trim DAC, is not.
+     - record wrong
+     - signoff/pending lists third_range and offset_trim, keys with no colon,
+       each with its reason, until the work that builds them lands.
+     - the pending list that ``make test`` prints.

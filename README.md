@@ -113,14 +113,16 @@ samples at tt. In signoff/bolmon.toml every bench holds the drawn core from its
 C-only extraction and the bias cell and bias distribution from their
 schematics; signoff/bolmon_core.toml runs the transfer bench on the core's
 extraction with resistance. Noise is an estimate from .noise. Both
-configurations end in SIGNOFF PASS, and signoff/pending lists nothing.
+configurations end in SIGNOFF PASS. signoff/pending lists the specification's
+later work, the third range and the offset trim DAC, which is not built yet.
 signoff's table says "met on the schematic" for these rows because the bias
 cells are schematics; the core in them is its extraction. Both stretch rows
-are met. Forty samples give a rough sigma: 300 samples of the schematic at tt
-(`signoff sim signoff/bolmon.toml transfer --corner tt --samples 300
---schematic`) gave 1.17 mV, and their first 40 gave 1.36 mV, against 0.89 mV
-from the 40 samples of the extraction. doc/datasheet.rst gives the typical
-figures beside the worst.
+are met. Forty samples give a rough sigma: 300 samples of the extraction at tt
+(`make offset300`) gave 1.143 mV, and their first 40 are the row's 0.885 mV.
+300 samples of the schematic at tt (`signoff sim signoff/bolmon.toml transfer
+--corner tt --samples 300 --schematic`) gave 1.17 mV, and their first 40 gave
+1.36 mV. doc/datasheet.rst gives the typical figures beside the worst, and the
+figures over the corners.
 
 | Row | Limit | Worst | Where | Least to greatest | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -225,7 +227,17 @@ it: the transfer curve at 1024 points in each range and a 1 ms power-control
 cycle. It writes doc/records.rst, failures too.
 
 `signoff sim signoff/bolmon.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
-runs the supply-rejection bench (tb/psrr.sp), which no row judges.
+runs the supply-rejection bench (tb/psrr.sp), which no row judges. Three more
+benches serve the datasheet alone: swing (tb/swing.sp) sweeps the photocurrent
+to four times full scale and REF over its range, powerup (tb/powerup.sp) times
+OUT's settling after a cold supply ramp, and range_pin (tb/range_pin.sp) sweeps
+RANGE between the rails. `signoff sim signoff/bolmon.toml swing powerup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at range_sel=0,1 -j 3` and the same for
+range_pin without `--at` run them.
+
+`make offset300` runs the transfer bench over 300 mismatch samples of the
+extraction at tt into build/signoff/offset300 and prints the offset rows of its
+table. It takes about 33 minutes on three cores.
 
 `make kelvin` extracts the core with resistance and prints the resistance that
 the photocurrent and each sense tap share at the bottom of its string
