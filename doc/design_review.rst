@@ -359,10 +359,13 @@ MD5.
        current a limit, with the rails taken from VDD and the OTA bench's rail
        steps, the source and sink limits from the same steps with OUT held at
        mid-scale, and IN caught by the force gate's junction. The inner
-       stages' saturation delay after 20 us on a rail (0.17 to 0.42 us) is
-       read on the OTA bench and held in two states of the model. Over the
-       five corners and both ranges the model's recovery is within 1.1 to
-       24.7 % of the transistors', its clamp within 45 mV of theirs.
+       stages' saturation delay after 20 us on a rail is read on the OTA
+       bench, released by a ramp as IN releases it in overload, and set in
+       two states of the model so that the model, run through the same steps,
+       leaves the rail when the transistors do (0.29 to 0.73 us at the high
+       rail). Over the five corners and both ranges the model's recovery is
+       within 1.1 to 22.1 % of the transistors', its clamp within 60 mV of
+       theirs.
      - model_recovery (within 25 %, both ranges, every corner, model bench on
        tb/overload.sp); tests/test_model.py runs a follower asked for 3 V and
        checks that it stays at the rail and comes back.
@@ -382,6 +385,18 @@ MD5.
      - tests/test_model.py rebuilds the loaded gain from its poles and zeros
        to 1e-6, finds fo2 among the zeros, and pairs known sets in both
        orders.
+   * - MD3
+     - The datasheet gave the transimpedance, the full-scale output and the
+       supply current as tt figures in its worst column. Over the corners the
+       transimpedance runs from 133.1 to 187.4 kOhm in the 160 kOhm range and
+       the supply current from 106.1 to 206.9 uA.
+     - figure wrong
+     - The datasheet gives each as min, typical and max over the five
+       corners, and says that supply_current and function_typ are judged at
+       tt only, with the reasons that the locked limits give.
+     - ``signoff sim signoff/bolmon.toml transfer startup --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` and the swing
+       bench, on the extracted core (datasheet, over the corners).
    * - MD4
      - The agreement row saw only settling. Halving the model's
        gain-bandwidth moved the 40 kOhm range's settling by 0.4 % at tt.
@@ -392,3 +407,69 @@ MD5.
        off the transistors over the five corners and both ranges.
      - model_loop_margin (within 5 degrees) and model_loop_crossover (within
        15 %), both ranges, every corner.
+   * - MD5
+     - The datasheet lacked the output swing, the overload behaviour and
+       recovery, the power-up time, the range of REF, RANGE's logic levels,
+       and the note that its area leaves out the bias cells, which are not
+       drawn.
+     - figure missing
+     - Three benches that no row reads: swing (tb/swing.sp: photocurrent to
+       four times full scale, and REF from 0 to 1.4 V), powerup
+       (tb/powerup.sp) and range_pin (tb/range_pin.sp). REF works from
+       0.23 to 0.44 V over the five corners, bounded by the input pair's
+       tail at ss_cold. The transistors' recovery time from overload comes
+       from the model bench's overload run and is not in the datasheet yet.
+     - ``signoff sim signoff/bolmon.toml swing powerup --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot --at range_sel=0,1 -j 3``, the same
+       for range_pin without ``--at``, and ``signoff run
+       signoff/bolmon_core.toml`` for the core's area.
+
+Review of the class-AB output and the whole-block plan
+------------------------------------------------------
+
+The circuit with its class-AB output was run on cases that no row names,
+among them the transfer bench over 300 mismatch samples of the extraction, and
+its records were read against the design notes. The cases of the records are
+below. The circuit's cases (CR1, CR2, CR6 to CR8) and the cases of the later
+modes and the whole block (CR9, WB1 to WB5) are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - CR3
+     - The extraction's offset sigma was known over the rows' 40 samples
+       only, 0.885 mV, against 1.143 mV over 300 samples of the same
+       extraction. The design notes explained the low figure by one mismatch
+       draw a finger, while the kit's threshold mismatch goes as a slope over
+       sqrt(l w mult), whatever the fingers.
+     - figure wrong
+     - ``make offset300`` runs 300 samples of the extraction at tt (1.143 mV,
+       under the 1.5 mV stretch row). The datasheet gives it beside the rows'
+       40 and the schematic's 300, and the design notes explain the spread by
+       the kit's formula: one distribution, other draws, and the sampling
+       spread of a 40-sample sigma.
+     - ``make offset300``, outside CI.
+   * - CR4
+     - The datasheet's plots and the layout picture were drawn before the
+       class-AB output and the pair's cascodes, and a design note gave Cc1
+       as 34.3 um, where the schematic has 36 um.
+     - figure wrong
+     - ``make plots`` redrew the step, transfer, loop gain and noise plots and
+       the layout picture from the present circuit, on the extracted core.
+       The note follows the schematic: Cc1 at 36 um (2.6 pF), set for the
+       loop's margin at full scale, which also covers the 1.8 % that the
+       larger pair's gm1 asks for.
+     - ``make plots``, outside CI; the schematic's CC1 (W = L = 36).
+   * - CR5
+     - signoff/pending said that the whole specification was built, while
+       its later work, the third range and the offset trim DAC, is not.
+     - record wrong
+     - signoff/pending lists third_range and offset_trim, keys with no colon,
+       each with its reason, until the work that builds them lands.
+     - the pending list that ``make test`` prints.
