@@ -411,11 +411,28 @@ string can no longer carry then pulls IN below VSS until the n+ junctions on
 IN conduct. IN sits at -0.41 to -0.82 V at four times full scale (in_clamp_v,
 same run), lowest at ss_cold in the 40 kOhm range.
 
-.. note::
+When the photocurrent falls back, OUT stays on its clamp while the
+photocurrent charges IN back up to REF, and for a few hundred nanoseconds more
+while the OTA's inner stages come out of saturation. It then slews to its new
+level and rings once. The recovery time runs from the release of four times
+full scale, after 20 us, until OUT stays within 0.8 mV (0.1 % of full scale)
+of mid-scale.
 
-   Recovery from overload is not given yet. It comes from the model bench's
-   overload run on the transistors (four times full scale for 20 us, then
-   back to mid-scale), which prints the transistors' recovery time.
+======= ========== ==========
+Corner  160 kOhm   40 kOhm
+======= ========== ==========
+tt      2.81 us    1.37 us
+ss_cold 3.77 us    2.03 us
+ss_hot  3.76 us    2.17 us
+ff_cold 2.19 us    1.21 us
+ff_hot  2.21 us    1.24 us
+======= ========== ==========
+
+These are recovery_transistor_us of the model bench, which runs the overload
+bench (tb/overload.sp) on the transistors beside the model, from the
+``make test`` run named under Performance, on the extracted core (C only)
+with the bias cells from their schematics. The Verilog-A model recovers
+within 22.1 % of these figures (Model, below).
 
 Power-up
 --------
@@ -462,12 +479,13 @@ ff_hot  0.23 to 1.09  0.23 to 1.09  0.23 to 1.09  0.23 to 1.09
 
 The figures are in V, from the same run. Over the five corners REF may lie
 between 0.23 and 0.44 V, so the 0.4 V reference has 40 mV of room above it at
-ss_cold, to the sweep's 10 mV step. The upper end is the tail's at every corner but ss_hot at full scale,
-where OUT reaches its clamp first (the tail still has 0.21 to 0.23 V there).
+ss_cold, to the sweep's 10 mV step. The upper end is the tail's at every
+corner but ss_hot at full scale, where OUT reaches its clamp first (the tail
+still has 0.21 to 0.23 V there).
 At the lower end the loop no longer holds SENSE at REF. That end is set at
 zero scale, where OUT stands at REF, except at ss_hot, where the 40 kOhm range
-at full scale sets it 10 mV higher. Only DC was run away from 0.4 V, and the margins and the settling there
-were not.
+at full scale sets it 10 mV higher. Only DC was run away from 0.4 V, and the
+margins and the settling there were not.
 
 RANGE input levels
 ------------------
@@ -540,116 +558,125 @@ Model
 model/bolmon.va is the Verilog-A model for system simulation and long records.
 Its OTA is a transadmittance (a dominant pole, a zero pair, a pole pair, and a
 right-half-plane zero with a pole beyond it) with an output admittance, the
-input offset, the input pair's linear range, which sets the slew rate, and soft
-output limits. Its string is the selected string's resistance in four sections
-with the string's own capacitance spread between them, the feedback
-capacitor, the sense node's capacitance and the force gate. The photodiode and
-the sampling capacitor stay outside it. The model bench (tb/model.py) fits
-every parameter at each corner from block simulations of the extracted core
-and the bias cells, then runs the transistors and the model on the step
-bench's full-scale step. Figures are from the same ``make test`` run.
+input offset and the input pair's linear range, which sets the slew rate. In
+large signal the drive into the dominant pole fades as OUT reaches a rail or
+its current reaches the source or sink limit, and after a long stay on a rail
+it is held off for the inner stages' saturation delay once the input turns,
+so the model does not wind up, and it comes back from overload about as the
+circuit does. The rails follow VDD and VSS. Its string is the selected string's resistance in four
+sections with the string's own capacitance spread between them, the feedback
+capacitor, the sense node's capacitance, the force gate and the force gate's
+junction, which holds IN at -0.4 to -0.8 V in overload. The photodiode and the
+sampling capacitor stay outside it.
+
+The model bench (tb/model.py) fits every parameter at each corner from block
+simulations of the extracted core and the bias cells, then runs the
+transistors and the model side by side on the step bench, the overload bench
+and the loop bench. The table gives both figures of each pair from the
+``make test`` run named under Performance. Recovery is the time from the
+release of four times full scale until OUT stays within 0.8 mV of mid-scale.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 10 10 10 12 12 26
+   :widths: 9 8 14 14 14 14 9 18
 
    * - Corner
      - Range
-     - Transistors
-     - Model
-     - Error
+     - Step, transistors / model
+     - Recovery, transistors / model
+     - Loop margin, transistors / model
+     - Crossover, transistors / model
      - Model OTA margin
-     - Model loop margin
-     - Doublets, poles against the zero pair
+     - Poles nearest the zero pair, and their nearest zero
    * - tt
      - 160 kOhm
-     - 1.400 us
-     - 1.383 us
-     - 1.2 %
+     - 1.400 / 1.383 us (1.2 %)
+     - 2.81 / 2.74 us (2.6 %)
+     - 64.0 / 64.5 deg
+     - 1.70 / 1.73 MHz (1.4 %)
      - 77.5 deg
-     - 64.6 deg
-     - 5.20 and 6.49 MHz against 5.44 MHz
+     - pair at 4.98 MHz (Q 0.89), zero at 5.20 MHz
    * - tt
      - 40 kOhm
-     - 0.867 us
-     - 0.880 us
-     - 1.5 %
+     - 0.867 / 0.880 us (1.5 %)
+     - 1.37 / 1.67 us (22.1 %)
+     - 65.1 / 62.0 deg
+     - 3.43 / 3.46 MHz (0.9 %)
      - 77.0 deg
-     - 62.3 deg
-     - 2.60 and 2.89 MHz against 4.58 MHz
+     - pair at 4.34 MHz (Q 1.33), zero at 4.58 MHz
    * - ss_cold
      - 160 kOhm
-     - 1.731 us
-     - 1.657 us
-     - 4.3 %
+     - 1.731 / 1.657 us (4.3 %)
+     - 3.77 / 3.53 us (6.4 %)
+     - 64.9 / 64.6 deg
+     - 1.41 / 1.45 MHz (3.2 %)
      - 76.1 deg
-     - 64.6 deg
-     - 2.40 and 2.42 MHz against 4.20 MHz
+     - pair at 4.16 MHz (Q 1.54), zero at 4.20 MHz
    * - ss_cold
      - 40 kOhm
-     - 1.037 us
-     - 1.101 us
-     - 6.2 %
+     - 1.037 / 1.101 us (6.2 %)
+     - 2.03 / 2.08 us (2.3 %)
+     - 66.5 / 63.9 deg
+     - 2.87 / 2.92 MHz (1.9 %)
      - 76.5 deg
-     - 64.2 deg
-     - 1.97 and 2.22 MHz against 3.98 MHz
+     - pair at 3.81 MHz (Q 1.50), zero at 3.98 MHz
    * - ss_hot
      - 160 kOhm
-     - 1.732 us
-     - 1.663 us
-     - 3.9 %
+     - 1.732 / 1.663 us (3.9 %)
+     - 3.76 / 3.08 us (18.1 %)
+     - 65.7 / 66.7 deg
+     - 1.42 / 1.46 MHz (3.0 %)
      - 78.9 deg
-     - 66.7 deg
-     - 4.04 and 5.28 MHz against 4.41 MHz
+     - pair at 3.93 MHz (Q 0.90), zero at 4.04 MHz
    * - ss_hot
      - 40 kOhm
-     - 1.212 us
-     - 1.205 us
-     - 0.6 %
+     - 1.212 / 1.205 us (0.6 %)
+     - 2.17 / 1.97 us (9.2 %)
+     - 64.8 / 61.6 deg
+     - 2.80 / 2.85 MHz (1.6 %)
      - 78.0 deg
-     - 61.8 deg
-     - 1.66 and 1.88 MHz against 3.55 MHz
+     - pair at 3.35 MHz (Q 1.53), zero at 3.55 MHz
    * - ff_cold
      - 160 kOhm
-     - 1.033 us
-     - 1.014 us
-     - 1.8 %
+     - 1.033 / 1.014 us (1.8 %)
+     - 2.19 / 2.22 us (1.1 %)
+     - 63.9 / 64.1 deg
+     - 2.27 / 2.31 MHz (1.4 %)
      - 72.3 deg
-     - 64.1 deg
-     - 7.26 and 8.55 MHz against 7.06 MHz
+     - pair at 6.69 MHz (Q 0.86), zero at 7.06 MHz
    * - ff_cold
      - 40 kOhm
-     - 0.609 us
-     - 0.596 us
-     - 2.1 %
+     - 0.609 / 0.596 us (2.1 %)
+     - 1.21 / 1.31 us (8.7 %)
+     - 65.8 / 64.3 deg
+     - 4.69 / 4.74 MHz (1.1 %)
      - 74.7 deg
-     - 64.5 deg
-     - 7.55 and 9.43 MHz against 7.23 MHz
+     - pair at 6.23 MHz (Q 0.77), zero at 7.23 MHz
    * - ff_hot
      - 160 kOhm
-     - 1.100 us
-     - 1.081 us
-     - 1.7 %
+     - 1.100 / 1.081 us (1.7 %)
+     - 2.21 / 2.15 us (2.7 %)
+     - 63.3 / 63.7 deg
+     - 2.15 / 2.18 MHz (1.4 %)
      - 74.0 deg
-     - 63.7 deg
-     - 5.48 and 6.39 MHz against 6.10 MHz
+     - 5.73 MHz (Q 0.96), zero at 5.48 MHz; 6.39 MHz (Q 0.50), zero at 6.10 MHz
    * - ff_hot
      - 40 kOhm
-     - 0.655 us
-     - 0.640 us
-     - 2.3 %
+     - 0.655 / 0.640 us (2.3 %)
+     - 1.24 / 1.26 us (2.3 %)
+     - 62.9 / 60.9 deg
+     - 4.33 / 4.36 MHz (0.7 %)
      - 77.1 deg
-     - 61.1 deg
-     - 5.58 and 6.93 MHz against 6.23 MHz
+     - 5.30 MHz (Q 0.86), zero at 5.58 MHz; 6.93 MHz (Q 0.50), zero at 6.23 MHz
 
-The doublets are the transadmittance's lowest non-dominant pole and the
-output node's pole, each against the zero pair, which is complex at every
-corner. The poles sit at 0.47 to 1.31 times the zero pair's frequency. The
-lowest ratios are at the corners and ranges where the class-AB boost is
-engaged at mid-scale. The model has no term for the boost or its 50 kHz
-filter, and we have not traced how its fit takes them up. The transistors'
-loop bench gives 64.0 and 65.1 degrees at tt against the model's 64.6 and
-62.3.
+The poles are the two poles of the loaded gain nearest its zero pair, each
+with its nearest zero. Where the output node's pair sits closest to the
+output admittance's corner rather than to the zero pair, the model shows that
+corner as its nearest zero. Over the five corners and both ranges the model
+takes OUT's high rail 34 to 49 mV below VDD and its low rail -3 to 101 mV
+above VSS, source and sink limits of 63 to 128 uA and 51 to 91 uA, and a
+saturation delay of 0.29 to 0.73 us at the high rail and up to 89 ns at the
+low one.
 
 ``make records`` runs the long records on the model fitted at tt and ss_cold:
 the transfer curve at 1024 points in each range and a 1 ms power-control cycle
@@ -661,7 +688,8 @@ Curves
 ------
 
 The curves are drawn by doc/plots.py from the runs that ``make plots`` made on
-2026-12-25, on the extracted core (C only) with the bias cells from their
+2026-12-25 from the present circuit, with the class-AB control and the pair's
+cascodes, on the extracted core (C only) with the bias cells from their
 schematics.
 
 .. figure:: transfer.png
@@ -675,7 +703,7 @@ schematics.
 
 .. figure:: step.png
 
-   Full-scale step at the slowest corner and range (ss_cold, 160 kOhm), on the
+   Full-scale step at the slowest corner and range (ss_hot, 160 kOhm), on the
    transistors and on the Verilog-A model fitted at that corner (model bench).
 
 .. figure:: noise.png
@@ -694,6 +722,4 @@ Open items
 Every row is met, and both configurations end in SIGNOFF PASS in ``make
 test``. Both stretch rows (DC gain of 110 dB and offset sigma of 1.5 mV) are
 met. signoff/pending lists the specification's later work, which is not built
-yet: the third range (third_range) and the offset trim DAC (offset_trim). The
-recovery time from overload is not given yet (Output swing and overload). The curves were drawn before the class-AB control
-and the pair's cascodes were added, and have not been redrawn.
+yet: the third range (third_range) and the offset trim DAC (offset_trim).

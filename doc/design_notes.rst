@@ -565,9 +565,20 @@ Wind-up at the rails
      transistors'. Their inner stages saturate (X at 0 V, Y at VDD), and OUT
      leaves the rail 0.25 to 0.45 us after SENSE crosses REF, where the model
      turned at once. The OTA bench now holds OUT on each rail for 20 us with
-     900 mV at INN and reads the delay beyond that after 1.5 us (0.17 to
-     0.42 us at the high rail). Two states of the model hold the drive off for
-     that long after it turns. The recovery then agreed within 1.1 to 24.7 %.
+     900 mV at INN, and two states of the model hold the drive off for a
+     saturation delay once the input turns. Read as the delay after 20 us
+     beyond the delay after 1.5 us (0.17 to 0.42 us at the high rail), it
+     gave a recovery within 1.1 to 24.7 %, but still fast by 70 ns at ff_hot,
+     where IN comes back slowly and the transistors' first stage pulls X off
+     its rail with a small input.
+
+  The OTA bench now releases the long saturation with a 0.8 us ramp, about as
+  fast as IN returns in the overload bench, and the model is run through the
+  same steps (tb/model/rails.sp) with its delay set so that it leaves the rail
+  when the transistors do (0.29 to 0.73 us at the high rail). The recovery
+  agrees within 1.1 to 22.1 %. That deck first stopped at ss_cold with its
+  time step too small, in the 1 kF and 1 GH feedback that holds the OTA
+  bench's OUT at mid-scale, until it took KLU as the OTA bench does.
 
   A unity follower asked for 3 V still failed its operating point, landing at
   -1.86 V. The fade is now written as exp(-softplus(z)), with no cap, and a

@@ -193,10 +193,12 @@ The model bench (tb/model.py, a command bench) fits every parameter at each
 corner from block simulations of the extracted core and the bias cells: the
 OTA's gain, output impedance, pulse response and rail steps on the step
 bench's load (tb/model/ota.sp), with OUT also held at mid-scale for the
-current limits and held on each rail for 20 us for the saturation delay, and
-the string's resistance and the offset from a DC sweep of the closed loop
-(tb/model/string.sp). It then runs the transistors and the model side by side
-on three benches and prints each pair of figures:
+current limits, and the string's resistance and the offset from a DC sweep of
+the closed loop (tb/model/string.sp). The OTA bench also holds OUT on each
+rail for 20 us and releases it with a ramp, and the model, run through the
+same steps (tb/model/rails.sp), takes the saturation delay with which it then
+leaves the rail when the transistors do. It then runs the transistors and the
+model side by side on three benches and prints each pair of figures:
 
 | Bench | Transistors | Model | Compared |
 |---|---|---|---|
@@ -251,7 +253,11 @@ to four times full scale and REF over its range, powerup (tb/powerup.sp) times
 OUT's settling after a cold supply ramp, and range_pin (tb/range_pin.sp) sweeps
 RANGE between the rails. `signoff sim signoff/bolmon.toml swing powerup --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at range_sel=0,1 -j 3` and the same for
-range_pin without `--at` run them.
+range_pin without `--at` run them. The overload bench (tb/overload.sp) holds
+four times full scale for 20 us and then returns to mid-scale, and prints
+OUT's and IN's clamp levels. The model bench runs it beside the model, and
+`signoff sim signoff/bolmon.toml overload --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at range_sel=0,1` runs it alone.
 
 `make offset300` runs the transfer bench over 300 mismatch samples of the
 extraction at tt into build/signoff/offset300 and prints the offset rows of its
