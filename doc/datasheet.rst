@@ -222,6 +222,24 @@ from .noise, since ngspice's devices are silent in transient.
      - 72.3 deg
      - ff_cold, 160 kOhm
      - model fitted to extracted (C)
+   * - Model recovery from four times full scale against the transistors
+     - 25 % max
+     - 2.6, 22.1 %
+     - 22.1 %
+     - tt, 40 kOhm
+     - model against extracted (C)
+   * - Model loop phase margin less the transistors'
+     - -5 to 5 deg
+     - +0.5, -3.1 deg
+     - -3.2 deg
+     - ss_hot, 40 kOhm
+     - model against extracted (C)
+   * - Model loop crossover against the transistors'
+     - 15 % max
+     - 1.4, 0.9 %
+     - 3.2 %
+     - ss_cold, 160 kOhm
+     - model against extracted (C)
    * - OUT in the ota bench, held at mid-scale
      - 0.78 to 0.82 V
      - 0.800 V
@@ -271,9 +289,9 @@ from .noise, since ngspice's devices are silent in transient.
      - 318.0 by 112.5 um
      - drawn layout
 
-The twelve rows above the area are the project's own. They guard the load
-range, the systematic offset, the tail's headroom, the model's OTA, the
-operating points at which the ota and loop benches read their margins, the
+The fifteen rows above the area are the project's own. They guard the load
+range, the systematic offset, the tail's headroom, the model's OTA, its
+overload recovery and its loop, the operating points at which the ota and loop benches read their margins, the
 margins over the whole input range and OUT's regulation under the third
 range's DC load. The typical column gives the 160 kOhm range first where a row
 runs in both ranges; for the rows over the input range it gives the spread at

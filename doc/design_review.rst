@@ -417,8 +417,9 @@ MD5.
        four times full scale, and REF from 0 to 1.4 V), powerup
        (tb/powerup.sp) and range_pin (tb/range_pin.sp). REF works from
        0.23 to 0.44 V over the five corners, bounded by the input pair's
-       tail at ss_cold. The transistors' recovery time from overload comes
-       from the model bench's overload run and is not in the datasheet yet.
+       tail at ss_cold. The transistors' recovery from overload, 1.21 to
+       3.77 us, comes from the model bench's run of the overload bench
+       (tb/overload.sp) in ``make test``.
      - ``signoff sim signoff/bolmon.toml swing powerup --corner
        tt,ss_cold,ss_hot,ff_cold,ff_hot --at range_sel=0,1 -j 3``, the same
        for range_pin without ``--at``, and ``signoff run

@@ -139,7 +139,7 @@ figures over the corners.
 | Output after a cold supply ramp, half-scale input in the 160 kOhm range | at least 0.7 V, at most 0.9 V | 0.8701 V | ss_hot | 0.73376 to 0.8701 V | extracted core (C only) | met |
 | Transimpedance error against 160 kOhm and 40 kOhm, worse range | at most 2 % | 0.00053949 % | tt |  | extracted core (C only) | met |
 | Smallest output step over the mean step, zero to full scale, worse range | at least 0.5 | 1 | ss_cold |  | extracted core (C only) | met |
-| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 6.16 % | ss_cold range_sel=1 | 0.63775 to 6.16 % | model against extracted core (C only) | met |
+| Settling time of the Verilog-A model against the transistor circuit | at most 15 % | 6.1614 % | ss_cold range_sel=1 | 0.63764 to 6.1614 % | model against extracted core (C only) | met |
 | Open-loop DC gain, stretch | at least 110 dB | 122.82 dB | ff_hot range_sel=0 | 122.82 to 141.85 dB | extracted core (C only) | met (stretch) |
 | Input offset sigma, stretch | at most 1.5 mV | 0.88537 mV | tt, sigma of 40 samples |  | extracted core (C only) | met (stretch) |
 | Highest loop gain past the crossover, up to 100 MHz, below unity, sampling capacitor attached and off | at least 6 dB | 19.275 dB | ss_hot range_sel=1 sampling=0 | 19.275 to 29.054 dB | extracted core (C only) | met |
@@ -147,6 +147,9 @@ figures over the corners.
 | Input offset without mismatch, V(IN) - V(REF) at zero photocurrent | at least -0.5 mV, at most 0.5 mV | -0.034042 mV | ss_cold | -0.034042 to 0.019981 mV | extracted core (C only) | met |
 | Vds of the input pair's tail, zero and full-scale input, 160 kOhm range | at least 0.15 V | 0.19657 V | ss_cold | 0.19657 to 0.83273 V | extracted core (C only) | met |
 | Phase margin of the model's OTA on the step bench's load, fitted to the core at the corner | at least 60 deg | 72.274 deg | ff_cold range_sel=0 | 72.274 to 78.924 deg | model fitted to extracted core (C only) | met |
+| Recovery of the Verilog-A model from four times full scale against the transistors', to 0.1 % of full scale | at most 25 % | 22.109 % | tt range_sel=1 | 1.0911 to 22.109 % | model against extracted core (C only) | met |
+| Loop phase margin of the Verilog-A model less the transistors', loop bench at mid-scale | at least -5 deg, at most 5 deg | -3.1595 deg | ss_hot range_sel=1 | -3.1595 to 0.94268 deg | model against extracted core (C only) | met |
+| Loop crossover of the Verilog-A model against the transistors', loop bench at mid-scale | at most 15 % | 3.2366 % | ss_cold range_sel=0 | 0.68044 to 3.2366 % | model against extracted core (C only) | met |
 | OUT in the ota bench, held at mid-scale by the DC-only feedback, both ends of the load range | at least 0.78 V, at most 0.82 V | 0.79997 V | ss_cold | 0.79997 to 0.80002 V | extracted core (C only) | met |
 | SENSE against REF in the loop bench at zero, mid and full scale, where the margins are read | at least -5 mV, at most 5 mV | -0.028446 mV | ss_cold frac=1 range_sel=1 | -0.028446 to 0.023903 mV | extracted core (C only) | met |
 | Phase margin of the transimpedance loop at zero, mid and full scale, sampling capacitor attached | at least 55 deg | 60.892 deg | ff_hot frac=1 range_sel=1 | 60.892 to 70.112 deg | extracted core (C only) | met |
@@ -155,7 +158,7 @@ figures over the corners.
 | OUT against its set point in the ota bench, sourcing 0 and 80 uA of DC load besides the string's current | at least -5 mV, at most 5 mV | -0.029291 mV | ss_cold iload=8e-05 | -0.029291 to 0.023426 mV | extracted core (C only) | met |
 | OTA phase margin with its design load while OUT sources 80 uA of DC load | at least 60 deg | 69.669 deg | ff_cold iload=8e-05 | 69.669 to 82.035 deg | extracted core (C only) | met |
 
-The last eleven rows are the project's own. The same benches at eleven crossing
+The last fifteen rows are the project's own. The same benches at eleven crossing
 corners outside CI (`make crossings`, extracted core, the loop at zero, half
 and full scale) meet every row judged there. Their figures are in
 doc/crossings.rst.
@@ -277,7 +280,7 @@ file that is missing.
 
 `make test` runs the measurement scripts' tests and `make kelvin`, then
 `signoff run` on each configuration in signoff/, and prints signoff/pending. It
-takes about 12 minutes on 8 cores.
+takes about 22 minutes on 8 cores.
 
 `make crossings` runs `signoff sim` on tb/crossings.toml at its eleven
 crossing corners, outside CI, in two calls one after the other, each on three
