@@ -9,8 +9,8 @@
 // OTA as a transadmittance and an output admittance, with its load outside.
 // Gm(s) r0 = a0 / (1 + s/w1) * zero pair / pole pair * (1 - s/wr) / (1 + s/wa)
 // Yo(s) = g0 + g1 (s/wo1) / ((1 + s/wo1) (1 + s/wo2)) + s co
-// Large signal: the pair's tanh, the output's rails and current limits, and a dominant state bounded a little past
-// the rails, so that it winds up no further than the transistors' inner stages do.
+// Large signal: the pair's tanh, and a drive that fades as OUT reaches a rail or its current a limit and is held
+// off for the inner stages' saturation delay once it turns, so that no state winds up.
 module bolmon_ota(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
